@@ -1,0 +1,36 @@
+* ============================================================================
+* harness.inc: supplies, clock, trim code and load of the filter
+* ============================================================================
+* Expects .param code and the input nodes sp and sn (source side).
+
+* ---------------------------------------------------------------- supplies, 0.5 us ramp from zero
+VDD    vdd   0 pwl(0 0 0.5u {vdd})
+VDDD   vddd  0 pwl(0 0 0.5u {vddd})
+VINCM  incm  0 pwl(0 0 0.5u {vdd/2})
+
+* ---------------------------------------------------------------- clock, 4 MHz, real edges
+VCLK   clks  0 pulse(0 {vdd} 20n 1n 1n 124n 250n)
+RCLK   clks  clk 50
+
+* ---------------------------------------------------------------- trim code at vddd levels
+VCODE0 cs0   0 {vddd*(code - 2*floor(code/2))}
+VCODE1 cs1   0 {vddd*(floor(code/2) - 2*floor(code/4))}
+VCODE2 cs2   0 {vddd*(floor(code/4) - 2*floor(code/8))}
+VCODE3 cs3   0 {vddd*(floor(code/8) - 2*floor(code/16))}
+VCODE4 cs4   0 {vddd*(floor(code/16) - 2*floor(code/32))}
+RCODE0 cs0   code0 1k
+RCODE1 cs1   code1 1k
+RCODE2 cs2   code2 1k
+RCODE3 cs3   code3 1k
+RCODE4 cs4   code4 1k
+
+* ---------------------------------------------------------------- input source resistance
+RSP    sp    inp   500
+RSN    sn    inn   500
+
+* ---------------------------------------------------------------- filter
+XDUT   inp inn outp outn clk code0 code1 code2 code3 code4 vdd vddd 0 parlad
+
+* ---------------------------------------------------------------- next stage, 1 pF sampling capacitor a side
+XLOADP outp  0 cap_cmim w=25.77u l=25.77u
+XLOADN outn  0 cap_cmim w=25.77u l=25.77u

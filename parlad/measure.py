@@ -1,0 +1,210 @@
+# ============================================================================
+# measure.py: tone gain, THD, response fit, trim pick, noise sum
+# ============================================================================
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- waveform files
+def read_columns(path, columns):
+    """Read an ngspice wrdata file with the given number of vectors.
+
+    wrdata writes a scale column before every vector; the scales must agree.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"waveform file {path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        parts = line.split()
+        if not parts:
+            continue
+        try:
+            values = [float(p) for p in parts]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number row: {line[:60]!r}")
+        if len(values) != 2 * columns:
+            raise MeasurementError(f"{path}:{number}: {len(values)} columns, expected {2 * columns}")
+        rows.append(values)
+    if len(rows) < 16:
+        raise MeasurementError(f"{path}: only {len(rows)} rows")
+    data = np.array(rows)
+    scale = data[:, 0]
+    for k in range(1, columns):
+        if not np.allclose(data[:, 2 * k], scale, rtol=0, atol=1e-15):
+            raise MeasurementError(f"{path}: scale columns disagree")
+    if np.any(np.diff(scale) <= 0):
+        raise MeasurementError(f"{path}: time does not increase")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: non-finite values")
+    return scale, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def sample(time, values, instants):
+    """Values at the given instants by linear interpolation; instants must lie inside."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasurementError("sampling instants lie outside the record")
+    return np.interp(instants, time, values)
+
+
+def clock_instants(start, period, count, offset):
+    return start + offset + period * np.arange(count)
+
+
+# ---------------------------------------------------------------- tones
+def tone(samples, f, rate):
+    """Complex amplitude (peak) of a tone at f in uniformly sampled data.
+
+    The record must hold a whole number of tone periods.
+    """
+    samples = np.asarray(samples, dtype=float)
+    n = len(samples)
+    cycles = f * n / rate
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) == 0:
+        raise MeasurementError(f"{f} Hz is not coherent with {n} samples at {rate} Hz")
+    phase = np.exp(-2j * math.pi * f * np.arange(n) / rate)
+    return 2.0 * np.dot(samples, phase) / n
+
+
+def tone_gains(inputs, outputs, freqs, rate):
+    """Complex output over input gain of each tone."""
+    gains = []
+    for f in freqs:
+        x = tone(inputs, f, rate)
+        if abs(x) < 1e-9:
+            raise MeasurementError(f"no input tone at {f} Hz")
+        gains.append(tone(outputs, f, rate) / x)
+    return np.array(gains)
+
+
+def thd(samples, f, rate, harmonics=None):
+    """THD in dB of a coherent tone, Hann window, harmonics up to rate / 2."""
+    samples = np.asarray(samples, dtype=float)
+    n = len(samples)
+    cycles = f * n / rate
+    if abs(cycles - round(cycles)) > 1e-6:
+        raise MeasurementError(f"{f} Hz is not coherent with {n} samples")
+    cycles = int(round(cycles))
+    window = np.hanning(n + 1)[:n]
+    spectrum = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
+    top = len(spectrum) - 1
+
+    def power(k):
+        return spectrum[max(k - 1, 0):min(k + 2, top + 1)].sum()
+
+    fundamental = power(cycles)
+    if fundamental <= 0:
+        raise MeasurementError("no fundamental")
+    count = harmonics or (top // cycles)
+    distortion = 0.0
+    for h in range(2, count + 1):
+        k = h * cycles
+        if k + 1 > top:
+            break
+        distortion += power(k)
+    if distortion <= 0:
+        raise MeasurementError("no harmonic bins inside the band")
+    return 10 * math.log10(distortion / fundamental)
+
+
+# ---------------------------------------------------------------- response fit
+def fit_response(freqs, gains, rate, order=4, passes=8):
+    """Fit H(z) = B(z) / A(z), A monic of the given order, to complex tone gains.
+
+    Sanathanan-Koerner iterations of the linearised least squares.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    gains = np.asarray(gains, dtype=complex)
+    if len(freqs) * 2 < 2 * order + 1:
+        raise MeasurementError("too few tones for the fit")
+    zinv = np.exp(-2j * math.pi * freqs / rate)
+    powers = np.array([zinv ** k for k in range(order + 1)]).T
+    weight = np.ones(len(freqs))
+    for _ in range(passes):
+        # unknowns: b0..b_order, a1..a_order
+        left = np.hstack([powers, -gains[:, None] * powers[:, 1:]]) * weight[:, None]
+        right = gains * weight
+        matrix = np.vstack([left.real, left.imag])
+        vector = np.concatenate([right.real, right.imag])
+        solution, *_ = np.linalg.lstsq(matrix, vector, rcond=None)
+        b = solution[:order + 1]
+        a = np.concatenate([[1.0], solution[order + 1:]])
+        denominator = powers @ a
+        weight = 1.0 / np.maximum(np.abs(denominator), 1e-12)
+    return b, a
+
+
+def evaluate(b, a, freqs, rate):
+    zinv = np.exp(-2j * math.pi * np.asarray(freqs, dtype=float) / rate)
+    num = sum(c * zinv ** k for k, c in enumerate(b))
+    den = sum(c * zinv ** k for k, c in enumerate(a))
+    return num / den
+
+
+def band_centre(b, a, rate, low=100e3, high=400e3, points=30001):
+    """Geometric centre and -3 dB edges of the fitted response."""
+    freqs = np.linspace(low, high, points)
+    mag = np.abs(evaluate(b, a, freqs, rate))
+    peak_index = int(np.argmax(mag))
+    if peak_index in (0, points - 1):
+        raise MeasurementError("the fitted peak lies at the edge of the search range")
+    level = mag[peak_index] / math.sqrt(2)
+    below = np.where(mag[:peak_index] < level)[0]
+    above = np.where(mag[peak_index:] < level)[0]
+    if len(below) == 0 or len(above) == 0:
+        raise MeasurementError("the fitted response has no -3 dB edge in range")
+    i = below[-1]
+    j = peak_index + above[0]
+    edge_low = freqs[i] + (level - mag[i]) * (freqs[i + 1] - freqs[i]) / (mag[i + 1] - mag[i])
+    edge_high = freqs[j - 1] + (level - mag[j - 1]) * (freqs[j] - freqs[j - 1]) / (mag[j] - mag[j - 1])
+    return math.sqrt(edge_low * edge_high), edge_low, edge_high
+
+
+# ---------------------------------------------------------------- trim
+def pick_code(gain_db, nominal=15, c0=38, bits=5):
+    """Code that brings a gain measured at the nominal code closest to 0 dB."""
+    if not math.isfinite(gain_db):
+        raise MeasurementError("gain is not a number")
+    best, best_error = None, None
+    for code in range(2 ** bits):
+        error = abs(gain_db + 20 * math.log10((c0 + code) / (c0 + nominal)))
+        if best_error is None or error < best_error - 1e-12:
+            best, best_error = code, error
+    return best
+
+
+# ---------------------------------------------------------------- noise
+def noise_total(parts):
+    """Root-sum-square of noise parts in V rms; every part must be a finite, positive number."""
+    total = 0.0
+    for name, value in parts.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value)) or value < 0:
+            raise MeasurementError(f"noise part {name} is {value}")
+        total += value ** 2
+    if total == 0:
+        raise MeasurementError("no noise")
+    return math.sqrt(total)
+
+
+def dynamic_range_db(signal_peak, noise_rms):
+    if noise_rms <= 0:
+        raise MeasurementError("noise must be positive")
+    return 20 * math.log10(signal_peak / math.sqrt(2) / noise_rms)
+
+
+def worst(values, lowest=True):
+    """The worst of named figures: the lowest (margins) or the highest."""
+    if not values:
+        raise MeasurementError("no values")
+    for name, value in values.items():
+        if value is None or not math.isfinite(value):
+            raise MeasurementError(f"{name} has no value")
+    key = min(values, key=values.get) if lowest else max(values, key=values.get)
+    return key, values[key]

@@ -1,0 +1,115 @@
+# ============================================================================
+# post.py: figures from the waveforms of the filter benches
+# ============================================================================
+"""Usage: python3 -m parlad.post response|thd [--dir DIR]
+
+Reads the wrdata file that the bench wrote in $SIGNOFF_DIR and prints
+figures as 'name = value'. Any missing or garbled input exits non-zero.
+"""
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from parlad import measure as ms
+
+RATE = 4e6
+PERIOD = 1 / RATE
+WINDOW_START = 50e-6
+WINDOW_SAMPLES = 160
+SAMPLE_LEAD = 0.5e-9
+RESPONSE_TONES = [100e3, 125e3, 150e3, 175e3, 200e3, 225e3, 250e3, 275e3, 300e3, 350e3, 400e3]
+
+
+def env_float(name, default):
+    value = os.environ.get(name)
+    return float(value) if value not in (None, "") else default
+
+
+def phase_edges(time, clock, level, start, count):
+    """Falling crossings of the phase signal after start."""
+    above = clock > level
+    idx = np.where(above[:-1] & ~above[1:])[0]
+    edges = time[idx] + (clock[idx] - level) * (time[idx + 1] - time[idx]) / (clock[idx] - clock[idx + 1])
+    edges = edges[edges > start]
+    if len(edges) < count:
+        raise ms.MeasurementError(f"only {len(edges)} phase edges after {start * 1e6:.1f} us, need {count}")
+    edges = edges[:count]
+    spacing = np.diff(edges)
+    if np.max(np.abs(spacing - PERIOD)) > 0.2e-9:
+        raise ms.MeasurementError("phase edges are not on the 4 MHz grid")
+    return edges
+
+
+def sampled(path, columns, vdd):
+    time, data = ms.read_columns(path, columns)
+    edges = phase_edges(time, data[2], vdd / 2, WINDOW_START, WINDOW_SAMPLES)
+    instants = edges - SAMPLE_LEAD
+    return time, data, instants
+
+
+def cpu_seconds(folder):
+    log = Path(folder) / "run.log"
+    if not log.exists():
+        return None
+    found = re.findall(r"Total (?:analysis|elapsed) time \(seconds\) = ([0-9.eE+-]+)", log.read_text())
+    return float(found[-1]) if found else None
+
+
+def response(folder, vdd, vddd):
+    time, data, instants = sampled(Path(folder) / "response.txt", 5, vdd)
+    vin = ms.sample(time, data[0], instants)
+    vout = ms.sample(time, data[1], instants)
+    gains = ms.tone_gains(vin, vout, RESPONSE_TONES, RATE)
+    b, a = ms.fit_response(RESPONSE_TONES, gains, RATE)
+    f0, low, high = ms.band_centre(b, a, RATE)
+    fit_error = np.max(np.abs(ms.evaluate(b, a, RESPONSE_TONES, RATE) - gains) / np.abs(gains).max())
+    db = {f: 20 * math.log10(abs(g)) for f, g in zip(RESPONSE_TONES, gains)}
+    window = (time >= instants[0]) & (time <= instants[-1])
+    idd = -np.trapezoid(data[3][window], time[window]) / (time[window][-1] - time[window][0])
+    iddd = -np.trapezoid(data[4][window], time[window]) / (time[window][-1] - time[window][0])
+    figures = {
+        "f0_khz": f0 / 1e3,
+        "bw_khz": (high - low) / 1e3,
+        "passband_db": db[200e3],
+        "att100_db": db[200e3] - db[100e3],
+        "att400_db": db[200e3] - db[400e3],
+        "power_mw": (vdd * idd + vddd * iddd) * 1e3,
+        "fit_error_pct": 100 * fit_error,
+    }
+    return figures
+
+
+def thd(folder, vdd, vddd):
+    time, data, instants = sampled(Path(folder) / "thd.txt", 3, vdd)
+    vout = ms.sample(time, data[1], instants)
+    amplitude = abs(ms.tone(vout, 200e3, RATE))
+    return {"thd_db": ms.thd(vout, 200e3, RATE), "out_vpp": 2 * amplitude}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of the filter benches")
+    parser.add_argument("bench", choices=["response", "thd"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    vdd = env_float("SIGNOFF_VDD", 3.3)
+    vddd = env_float("SIGNOFF_VDDD", 1.2)
+    try:
+        figures = {"response": response, "thd": thd}[args.bench](args.dir, vdd, vddd)
+    except ms.MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    cpu = cpu_seconds(args.dir)
+    if cpu is not None:
+        figures["cpu_s"] = cpu
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

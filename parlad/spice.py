@@ -1,0 +1,56 @@
+# ============================================================================
+# spice.py: ngspice runs for the design scripts
+# ============================================================================
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+
+CORNER_LIBS = {
+    "tt": ("mos_tt", "res_typ", "cap_typ"),
+    "ss": ("mos_ss", "res_wcs", "cap_wcs"),
+    "ff": ("mos_ff", "res_bcs", "cap_bcs"),
+}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def header(process="tt", temp=27.0):
+    mos, res, cap = CORNER_LIBS[process]
+    return "\n".join([
+        f".lib {MODELS}/cornerMOShv.lib {mos}",
+        f".lib {MODELS}/cornerRES.lib {res}",
+        f".lib {MODELS}/cornerCAP.lib {cap}",
+        f".temp {temp}",
+    ]) + "\n"
+
+
+def spiceinit():
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        lines.append(f"osdi {OSDI / name}")
+    return "\n".join(lines) + "\n"
+
+
+def run(deck_text, folder, name="run", timeout=600):
+    """Run one deck in its own folder on one thread and return the log text."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                          text=True, timeout=timeout)
+    log = proc.stdout + proc.stderr
+    (folder / f"{name}.log").write_text(log)
+    if proc.returncode != 0 or "Error" in log and "fatal" in log.lower():
+        raise SimulationError(f"ngspice failed in {folder}: see {name}.log")
+    return log

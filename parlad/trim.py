@@ -1,0 +1,102 @@
+# ============================================================================
+# trim.py: production trim of the filter gain on transistors
+# ============================================================================
+"""Command bench: pick the code at 3.3 V and 27 C, hold it at the corner.
+
+Both runs use the corner's process and the same mismatch sample. Prints
+gain_db (trimmed, at the corner), pick_db (untrimmed, at the trim point),
+untrimmed_db (code 15 at the corner is not run; see the response bench) and code.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from parlad import measure as ms
+from parlad import post
+from parlad import spice
+
+LEVELS = ["int1", "int2", "int3", "int4", "int5", "parlad"]
+TONE_AMPLITUDE = 0.1    # V peak a side
+SETTLE = 50e-6
+WINDOW = 20e-6
+
+
+def filter_deck(title, header, netlist, vdd, vddd, code, stop, temp=None):
+    text = header
+    if temp is not None:
+        text = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", text)
+    text = re.sub(r"(?m)^\.param vdd=.*$", "", text)
+    text = re.sub(r"(?m)^\.param vddd=.*$", "", text)
+    lines = [title, text, f".include {netlist}"]
+    root = Path(os.environ.get("ROOT", Path.cwd()))
+    lines += [f".include {root}/circuits/{name}.spice" for name in LEVELS]
+    lines += [f".param vdd={vdd} vddd={vddd} code={code}",
+              f".include {root}/benches/harness.inc",
+              f"VTONE sp incm sin(0 {TONE_AMPLITUDE} 200k)",
+              "ETONE sn incm sp incm -1",
+              ".options method=gear reltol=1e-3",
+              f".tran 2n {stop * 1e6:.2f}u 0 5n uic",
+              ".control",
+              "save v(inp) v(inn) v(outp) v(outn) v(xdut.p1e)",
+              "run",
+              "let vid = v(inp) - v(inn)",
+              "let vod = v(outp) - v(outn)",
+              "wrdata tone.txt vid vod v(xdut.p1e)",
+              "rusage totaltime",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def tone_gain_db(folder, vdd):
+    time, data = ms.read_columns(Path(folder) / "tone.txt", 3)
+    count = int(round(WINDOW / post.PERIOD))
+    edges = post.phase_edges(time, data[2], vdd / 2, SETTLE, count)
+    instants = edges - post.SAMPLE_LEAD
+    vin = ms.sample(time, data[0], instants)
+    vout = ms.sample(time, data[1], instants)
+    gain = ms.tone_gains(vin, vout, [200e3], post.RATE)[0]
+    return 20 * __import__("math").log10(abs(gain))
+
+
+def run(folder, name, deck):
+    path = Path(folder) / name
+    path.mkdir(parents=True, exist_ok=True)
+    (path / ".spiceinit").write_text(spice.spiceinit())
+    (path / "run.sp").write_text(deck)
+    proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=path, capture_output=True, text=True)
+    (path / "run.log").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0 or not (path / "tone.txt").exists():
+        raise ms.MeasurementError(f"ngspice failed in {path}")
+    return path
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+    stop = SETTLE + WINDOW + 1e-6
+    try:
+        pick_dir = run(folder, "pick", filter_deck("Parlad trim point: 3.3 V, 27 C, code 15",
+                                                   header, netlist, 3.3, 1.2, 15, stop, temp=27))
+        pick_db = tone_gain_db(pick_dir, 3.3)
+        code = ms.pick_code(pick_db)
+        hold_dir = run(folder, "hold", filter_deck(f"Parlad trimmed at the corner: code {code}",
+                                                   header, netlist, vdd, vddd, code, stop))
+        gain_db = tone_gain_db(hold_dir, vdd)
+    except ms.MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    cpu = sum(filter(None, (post.cpu_seconds(pick_dir), post.cpu_seconds(hold_dir))))
+    print(f"pick_db = {pick_db:.4f}")
+    print(f"code = {code}")
+    print(f"gain_db = {gain_db:.4f}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
