@@ -3,14 +3,17 @@
 * ============================================================================
 * Expects .param code and the input nodes sp and sn (source side).
 
-* ---------------------------------------------------------------- supplies, 0.5 us ramp from zero
-VDD    vdd   0 pwl(0 0 0.5u {vdd})
-VDDD   vddd  0 pwl(0 0 0.5u {vddd})
-VINCM  incm  0 pwl(0 0 0.5u {vdd/2})
+* ---------------------------------------------------------------- supplies
+* The run starts with every capacitor empty (uic), so the reference, VCM
+* and every common-mode loop start up inside the run.
+VDD    vdd   0 {vdd}
+VDDD   vddd  0 {vddd}
+VINCM  incm  0 {vdd/2}
 
-* ---------------------------------------------------------------- clock, 4 MHz, real edges
+* ---------------------------------------------------------------- clock, 4 MHz, 500 ohm and a pad
 VCLK   clks  0 pulse(0 {vdd} 20n 1n 1n 124n 250n)
-RCLK   clks  clk 50
+RCLK   clks  clk 500
+CCLK   clk   0   200f
 
 * ---------------------------------------------------------------- trim code at vddd levels
 VCODE0 cs0   0 {vddd*(code - 2*floor(code/2))}

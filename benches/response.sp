@@ -20,7 +20,7 @@ Parlad response: multitone transient of the whole filter
 .include benches/harness.inc
 
 * ---------------------------------------------------------------- multitone, 20 mV a tone a side
-* Tones on the 25 kHz grid of the 40 us window, with spread phases.
+* Eleven tones across the band, with spread phases, excite the ARX fit.
 .param amp=20m
 VT1  sp  t1  sin(0 {amp} 100k  0 0 0)
 VT2  t1  t2  sin(0 {amp} 125k  0 0 33)
@@ -35,15 +35,38 @@ VT10 t9  t10 sin(0 {amp} 350k  0 0 131)
 VT11 t10 incm sin(0 {amp} 400k 0 0 33)
 EN   sn  incm sp incm -1
 
-.options method=gear reltol=1e-3
-.tran 2n 90.3u 0 5n uic
+.options method=gear reltol=1e-3 itl4=60
+.tran 2n 13.3u 0 5n uic
 
 .control
-save v(inp) v(inn) v(outp) v(outn) v(xdut.p1e) i(vdd) i(vddd)
+save v(inp) v(inn) v(outp) v(outn) v(xdut.p1e) i(vdd) i(vddd) v(xdut.vcm)
+save v(xdut.v1p) v(xdut.v1n) v(xdut.vxp) v(xdut.vxn) v(xdut.i1p) v(xdut.i1n) v(xdut.i2p) v(xdut.i2n)
+save v(xdut.xi1.sump) v(xdut.xi1.sumn) v(xdut.xi2.sump) v(xdut.xi2.sumn) v(xdut.xi3.sump) v(xdut.xi3.sumn)
+save v(xdut.xi4.sump) v(xdut.xi4.sumn) v(xdut.xi5.sump) v(xdut.xi5.sumn)
 run
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
 wrdata response.txt vid vod v(xdut.p1e) i(vdd) i(vddd)
-rusage totaltime
+
+* common modes of every OTA at the end of the run, which started from rest
+let last = length(time) - 1
+let vcm = v(xdut.vcm)[last]
+let out = vector(5)
+let out[0] = (v(xdut.v1p)[last] + v(xdut.v1n)[last])/2 - vcm
+let out[1] = (v(xdut.vxp)[last] + v(xdut.vxn)[last])/2 - vcm
+let out[2] = (v(outp)[last] + v(outn)[last])/2 - vcm
+let out[3] = (v(xdut.i1p)[last] + v(xdut.i1n)[last])/2 - vcm
+let out[4] = (v(xdut.i2p)[last] + v(xdut.i2n)[last])/2 - vcm
+let in = vector(5)
+let in[0] = (v(xdut.xi1.sump)[last] + v(xdut.xi1.sumn)[last])/2 - vcm
+let in[1] = (v(xdut.xi2.sump)[last] + v(xdut.xi2.sumn)[last])/2 - vcm
+let in[2] = (v(xdut.xi3.sump)[last] + v(xdut.xi3.sumn)[last])/2 - vcm
+let in[3] = (v(xdut.xi4.sump)[last] + v(xdut.xi4.sumn)[last])/2 - vcm
+let in[4] = (v(xdut.xi5.sump)[last] + v(xdut.xi5.sumn)[last])/2 - vcm
+let cm_out_mv = 1000*vecmax(abs(out))
+let cm_in_mv = 1000*vecmax(abs(in))
+echo "cm_out_mv = $&cm_out_mv"
+echo "cm_in_mv = $&cm_in_mv"
+rusage all
 .endc
 .end

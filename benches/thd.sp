@@ -23,8 +23,8 @@ Parlad THD: 200 kHz tone at 1.6 Vpp differential output
 VTONE sp incm sin(0 0.4 200k)
 ETONE sn incm sp incm -1
 
-.options method=gear reltol=1e-3
-.tran 2n 90.3u 0 5n uic
+.options method=gear reltol=1e-3 itl4=60
+.tran 2n 16.3u 0 5n uic
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(xdut.p1e)
@@ -32,6 +32,6 @@ run
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
 wrdata thd.txt vid vod v(xdut.p1e)
-rusage totaltime
+rusage all
 .endc
 .end

@@ -182,6 +182,19 @@ def responses(integrators, freqs, fs=FS):
     return np.array(out)
 
 
+def simulate(integrators, inputs, state=None):
+    """Node values at the end of every phi1 for a sampled input sequence."""
+    a0, a1, b0, b1 = system(integrators)
+    x = np.zeros(len(NODES)) if state is None else np.asarray(state, dtype=float)
+    previous = 0.0
+    out = []
+    for u in inputs:
+        x = np.linalg.solve(a0, b0 * u + b1 * previous - a1 @ x)
+        previous = u
+        out.append(x.copy())
+    return np.array(out)
+
+
 def poles(integrators):
     a0, a1, _, _ = system(integrators)
     return np.linalg.eigvals(-np.linalg.solve(a0, a1))

@@ -114,6 +114,52 @@ def thd(samples, f, rate, harmonics=None):
     return 10 * math.log10(distortion / fundamental)
 
 
+# ---------------------------------------------------------------- steady state from a short record
+def deflate(samples, denominator):
+    """Apply A(q^-1) to a record, which removes the free response of a system whose poles are A's.
+
+    The result is shorter by the order of A.
+    """
+    samples = np.asarray(samples, dtype=float)
+    a = np.asarray(denominator, dtype=float)
+    if len(samples) <= len(a):
+        raise MeasurementError("record shorter than the deflating polynomial")
+    return np.convolve(samples, a)[len(a) - 1:len(samples)]
+
+
+def steady_tones(samples, freqs, rate, denominator, length):
+    """Complex amplitudes of the steady tones in the last length samples of a record.
+
+    The free response of the filter is removed by deflation, then each tone is
+    divided by A at its frequency.
+    """
+    samples = np.asarray(samples, dtype=float)
+    a = np.asarray(denominator, dtype=float)
+    order = len(a) - 1
+    if len(samples) < length + order:
+        raise MeasurementError("record too short for the window")
+    deflated = deflate(samples[-(length + order):], a)
+    out = []
+    for f in freqs:
+        zinv = np.exp(-2j * math.pi * f / rate)
+        a_at = sum(c * zinv ** k for k, c in enumerate(a))
+        # deflation delays nothing: sample n of the result belongs to sample n of the window
+        out.append(tone(deflated, f, rate) / a_at)
+    return np.array(out)
+
+
+def thd_steady(samples, f, rate, denominator, length):
+    """THD in dB of the steady part of a record, harmonics up to rate / 2."""
+    count = int((rate / 2) // f)
+    freqs = [h * f for h in range(1, count + 1) if h * f < rate / 2]
+    if len(freqs) < 2:
+        raise MeasurementError("no harmonic below half the sample rate")
+    amps = np.abs(steady_tones(samples, freqs, rate, denominator, length))
+    if amps[0] <= 0:
+        raise MeasurementError("no fundamental")
+    return 10 * math.log10(np.sum(amps[1:] ** 2) / amps[0] ** 2)
+
+
 # ---------------------------------------------------------------- response fit
 def fit_response(freqs, gains, rate, order=4, passes=8):
     """Fit H(z) = B(z) / A(z), A monic of the given order, to complex tone gains.
@@ -139,6 +185,32 @@ def fit_response(freqs, gains, rate, order=4, passes=8):
         denominator = powers @ a
         weight = 1.0 / np.maximum(np.abs(denominator), 1e-12)
     return b, a
+
+
+def arx_fit(inputs, outputs, order=5, skip=0):
+    """Least-squares ARX model y(n) + sum a_k y(n-k) = sum b_k u(n-k) + offset.
+
+    A linear sampled-data system is identified from any record that excites it,
+    starting transient included, so the record need not reach steady state.
+    """
+    u = np.asarray(inputs, dtype=float)
+    y = np.asarray(outputs, dtype=float)
+    if len(u) != len(y):
+        raise MeasurementError("input and output records differ in length")
+    first = skip + order
+    rows = len(y) - first
+    if rows < 4 * (2 * order + 2):
+        raise MeasurementError(f"{rows} samples are too few for an order {order} fit")
+    columns = [u[first - k:len(u) - k] for k in range(order + 1)]
+    columns += [-y[first - k:len(y) - k] for k in range(1, order + 1)]
+    columns.append(np.ones(rows))
+    matrix = np.column_stack(columns)
+    solution, *_ = np.linalg.lstsq(matrix, y[first:], rcond=None)
+    b = solution[:order + 1]
+    a = np.concatenate([[1.0], solution[order + 1:2 * order + 1]])
+    residual = y[first:] - matrix @ solution
+    scale = max(np.abs(y[first:]).max(), 1e-12)
+    return b, a, float(np.sqrt(np.mean(residual ** 2)) / scale)
 
 
 def evaluate(b, a, freqs, rate):

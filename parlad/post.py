@@ -19,8 +19,10 @@ from parlad import measure as ms
 
 RATE = 4e6
 PERIOD = 1 / RATE
-WINDOW_START = 50e-6
-WINDOW_SAMPLES = 160
+RESPONSE_START = 3e-6      # bias and common-mode loops are up by then
+RESPONSE_SAMPLES = 40
+THD_START = 6e-6
+THD_SAMPLES = 40           # two periods of 200 kHz
 SAMPLE_LEAD = 0.5e-9
 RESPONSE_TONES = [100e3, 125e3, 150e3, 175e3, 200e3, 225e3, 250e3, 275e3, 300e3, 350e3, 400e3]
 
@@ -45,9 +47,15 @@ def phase_edges(time, clock, level, start, count):
     return edges
 
 
-def sampled(path, columns, vdd):
+def denominator():
+    """A(z^-1) of the designed filter, whose free response deflation removes."""
+    from parlad import design as dsg
+    return np.real(np.poly(dsg.poles(dsg.design().integrators)))
+
+
+def sampled(path, columns, vdd, start, count):
     time, data = ms.read_columns(path, columns)
-    edges = phase_edges(time, data[2], vdd / 2, WINDOW_START, WINDOW_SAMPLES)
+    edges = phase_edges(time, data[2], vdd / 2, start, count)
     instants = edges - SAMPLE_LEAD
     return time, data, instants
 
@@ -61,14 +69,13 @@ def cpu_seconds(folder):
 
 
 def response(folder, vdd, vddd):
-    time, data, instants = sampled(Path(folder) / "response.txt", 5, vdd)
+    time, data, instants = sampled(Path(folder) / "response.txt", 5, vdd, RESPONSE_START, RESPONSE_SAMPLES)
     vin = ms.sample(time, data[0], instants)
     vout = ms.sample(time, data[1], instants)
-    gains = ms.tone_gains(vin, vout, RESPONSE_TONES, RATE)
-    b, a = ms.fit_response(RESPONSE_TONES, gains, RATE)
+    b, a, fit_error = ms.arx_fit(vin, vout, order=5)
     f0, low, high = ms.band_centre(b, a, RATE)
-    fit_error = np.max(np.abs(ms.evaluate(b, a, RESPONSE_TONES, RATE) - gains) / np.abs(gains).max())
-    db = {f: 20 * math.log10(abs(g)) for f, g in zip(RESPONSE_TONES, gains)}
+    gains = ms.evaluate(b, a, [100e3, 200e3, 400e3], RATE)
+    db = {f: 20 * math.log10(abs(g)) for f, g in zip([100e3, 200e3, 400e3], gains)}
     window = (time >= instants[0]) & (time <= instants[-1])
     idd = -np.trapezoid(data[3][window], time[window]) / (time[window][-1] - time[window][0])
     iddd = -np.trapezoid(data[4][window], time[window]) / (time[window][-1] - time[window][0])
@@ -79,16 +86,17 @@ def response(folder, vdd, vddd):
         "att100_db": db[200e3] - db[100e3],
         "att400_db": db[200e3] - db[400e3],
         "power_mw": (vdd * idd + vddd * iddd) * 1e3,
-        "fit_error_pct": 100 * fit_error,
+        "fit_residual_pct": 100 * fit_error,
     }
     return figures
 
 
 def thd(folder, vdd, vddd):
-    time, data, instants = sampled(Path(folder) / "thd.txt", 3, vdd)
+    time, data, instants = sampled(Path(folder) / "thd.txt", 3, vdd, THD_START - 10 * PERIOD, THD_SAMPLES + 10)
     vout = ms.sample(time, data[1], instants)
-    amplitude = abs(ms.tone(vout, 200e3, RATE))
-    return {"thd_db": ms.thd(vout, 200e3, RATE), "out_vpp": 2 * amplitude}
+    a = denominator()
+    amplitude = abs(ms.steady_tones(vout, [200e3], RATE, a, THD_SAMPLES)[0])
+    return {"thd_db": ms.thd_steady(vout, 200e3, RATE, a, THD_SAMPLES), "out_vpp": 2 * amplitude}
 
 
 def main(argv=None):

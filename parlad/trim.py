@@ -7,6 +7,7 @@ Both runs use the corner's process and the same mismatch sample. Prints
 gain_db (trimmed, at the corner), pick_db (untrimmed, at the trim point),
 untrimmed_db (code 15 at the corner is not run; see the response bench) and code.
 """
+import math
 import os
 import re
 import subprocess
@@ -19,8 +20,9 @@ from parlad import spice
 
 LEVELS = ["int1", "int2", "int3", "int4", "int5", "parlad"]
 TONE_AMPLITUDE = 0.1    # V peak a side
-SETTLE = 50e-6
-WINDOW = 20e-6
+START = 4e-6            # first sample used, after start-up
+WINDOW = 20             # samples, one period of 200 kHz
+LEAD = 10               # samples ahead of the window for deflation
 
 
 def filter_deck(title, header, netlist, vdd, vddd, code, stop, temp=None):
@@ -36,7 +38,7 @@ def filter_deck(title, header, netlist, vdd, vddd, code, stop, temp=None):
               f".include {root}/benches/harness.inc",
               f"VTONE sp incm sin(0 {TONE_AMPLITUDE} 200k)",
               "ETONE sn incm sp incm -1",
-              ".options method=gear reltol=1e-3",
+              ".options method=gear reltol=1e-3 itl4=60",
               f".tran 2n {stop * 1e6:.2f}u 0 5n uic",
               ".control",
               "save v(inp) v(inn) v(outp) v(outn) v(xdut.p1e)",
@@ -44,20 +46,19 @@ def filter_deck(title, header, netlist, vdd, vddd, code, stop, temp=None):
               "let vid = v(inp) - v(inn)",
               "let vod = v(outp) - v(outn)",
               "wrdata tone.txt vid vod v(xdut.p1e)",
-              "rusage totaltime",
+              "rusage all",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def tone_gain_db(folder, vdd):
     time, data = ms.read_columns(Path(folder) / "tone.txt", 3)
-    count = int(round(WINDOW / post.PERIOD))
-    edges = post.phase_edges(time, data[2], vdd / 2, SETTLE, count)
+    edges = post.phase_edges(time, data[2], vdd / 2, START, WINDOW + LEAD)
     instants = edges - post.SAMPLE_LEAD
     vin = ms.sample(time, data[0], instants)
     vout = ms.sample(time, data[1], instants)
-    gain = ms.tone_gains(vin, vout, [200e3], post.RATE)[0]
-    return 20 * __import__("math").log10(abs(gain))
+    out = ms.steady_tones(vout, [200e3], post.RATE, post.denominator(), WINDOW)[0]
+    return 20 * math.log10(abs(out / ms.tone(vin[-WINDOW:], 200e3, post.RATE)))
 
 
 def run(folder, name, deck):
@@ -78,7 +79,7 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
-    stop = SETTLE + WINDOW + 1e-6
+    stop = START + (WINDOW + LEAD + 2) * post.PERIOD
     try:
         pick_dir = run(folder, "pick", filter_deck("Parlad trim point: 3.3 V, 27 C, code 15",
                                                    header, netlist, 3.3, 1.2, 15, stop, temp=27))

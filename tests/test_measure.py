@@ -173,3 +173,85 @@ def test_sample_outside_record_fails():
     t = np.linspace(0, 1e-6, 11)
     with pytest.raises(ms.MeasurementError):
         ms.sample(t, t, [2e-6])
+
+
+# ---------------------------------------------------------------- identification from a short record
+def multitone(n, rate=RATE):
+    t = np.arange(n) / rate
+    return sum(0.02 * np.sin(2 * math.pi * f * t + 0.37 * k * k) for k, f in enumerate(TONES))
+
+
+def test_arx_identifies_design_from_transient():
+    d = dsg.design()
+    u = multitone(120)
+    y = dsg.simulate(d.integrators, u, state=[0.1, -0.2, 0.05, 0.3, -0.1])[:, dsg.NODES.index("vo")] + 0.01
+    b, a, residual = ms.arx_fit(u, y, order=5)
+    assert residual < 1e-9
+    f0, low, high = ms.band_centre(b, a, RATE)
+    assert f0 == pytest.approx(d.rounded["f0_hz"], rel=1e-5)
+    gain = abs(ms.evaluate(b, a, [200e3], RATE)[0])
+    assert 20 * math.log10(gain) == pytest.approx(dsg.figures(d.integrators)["gain_db"], abs=1e-3)
+
+
+def test_arx_sees_doubled_gain():
+    d = dsg.design()
+    u = multitone(120)
+    y = dsg.simulate(d.integrators, u)[:, dsg.NODES.index("vo")]
+    b1, a1, _ = ms.arx_fit(u, y)
+    b2, a2, _ = ms.arx_fit(u, 2 * y)
+    g1 = abs(ms.evaluate(b1, a1, [200e3], RATE)[0])
+    g2 = abs(ms.evaluate(b2, a2, [200e3], RATE)[0])
+    assert g2 / g1 == pytest.approx(2.0, rel=1e-6)
+
+
+def test_arx_rejects_short_record():
+    with pytest.raises(ms.MeasurementError):
+        ms.arx_fit(np.ones(20), np.ones(20))
+
+
+def test_plain_thd_is_blind_after_a_short_start():
+    # the free response of the filter still lies near -74 dB after 20 us, so
+    # short records go through thd_steady
+    d = dsg.design()
+    n = 160
+    t = np.arange(n) / RATE
+    y = dsg.simulate(d.integrators, 0.8 * np.sin(2 * math.pi * 200e3 * t))[:, dsg.NODES.index("vo")]
+    assert ms.thd(y[80:160], 200e3, RATE) > -80
+
+
+def design_denominator():
+    d = dsg.design()
+    return np.real(np.poly(dsg.poles(d.integrators)))
+
+
+def test_thd_steady_with_perturbed_filter():
+    import copy
+    d = dsg.design()
+    perturbed = copy.deepcopy(d.integrators)
+    perturbed[3].feedback *= 1.01
+    perturbed[1].feedback *= 0.995
+    n = 128
+    t = np.arange(n) / RATE
+    u = 0.8 * np.sin(2 * math.pi * 200e3 * t)
+    y = dsg.simulate(perturbed, u)[:, dsg.NODES.index("vo")]
+    a = design_denominator()
+    assert ms.thd_steady(y, 200e3, RATE, a, 80) < -90
+    distorted = y + 0.8e-3 * np.sin(2 * math.pi * 400e3 * t) + 0.2e-3 * np.sin(2 * math.pi * 600e3 * t + 1)
+    expected = 10 * math.log10((0.8e-3 ** 2 + 0.2e-3 ** 2) / abs(ms.steady_tones(y, [200e3], RATE, a, 80)[0]) ** 2)
+    assert ms.thd_steady(distorted, 200e3, RATE, a, 80) == pytest.approx(expected, abs=0.2)
+    doubled = y + 1.6e-3 * np.sin(2 * math.pi * 400e3 * t) + 0.4e-3 * np.sin(2 * math.pi * 600e3 * t + 1)
+    assert ms.thd_steady(doubled, 200e3, RATE, a, 80) == pytest.approx(expected + 6.02, abs=0.2)
+
+
+def test_steady_tone_gain_and_sign():
+    d = dsg.design()
+    n = 64
+    t = np.arange(n) / RATE
+    u = 0.1 * np.sin(2 * math.pi * 200e3 * t)
+    y = dsg.simulate(d.integrators, u)[:, dsg.NODES.index("vo")]
+    a = design_denominator()
+    gain = ms.steady_tones(y, [200e3], RATE, a, 20)[0] / ms.tone(u[-20:], 200e3, RATE)
+    exact = dsg.tone_gain(d.integrators, 200e3)
+    assert abs(gain - exact) < 1e-3
+    inverted = ms.steady_tones(-y, [200e3], RATE, a, 20)[0] / ms.tone(u[-20:], 200e3, RATE)
+    assert abs(inverted + exact) < 1e-3

@@ -1,0 +1,47 @@
+* ============================================================================
+* int2.spice: backward Euler integrator INT2 of the filter
+* ============================================================================
+* Typed out by parlad/netlist.py from the counts of parlad/design.py;
+* edit the generator, not this file. Capacitors are whole units of
+* 50 fF (trim array: 5.07 fF LSB), each branch one
+* cap_cmim of that many units' area and edge.
+.subckt int2 v1p v1n vop von i2p i2n outp outn vcm vbias ibias p1 p1b p2 p2b p1e p1eb p2e p2eb vdd vss
+
+* ---------------- amplifier and common-mode loop
+XOTA   sump sumn outp outn cmfb ibias vdd vss ota itail=190u
+XCMFB  outp outn cmfb vcm vbias p1 p1b p2 p2b vdd vss cmfb cs=400f cr=100f
+
+* ---------------- feedback
+XCFP   outp sumn cap_cmim w=89.76u l=89.76u   $ 242 units
+XCFN   outn sump cap_cmim w=89.76u l=89.76u
+
+* ---------------- branch 1: v1 unswitched +, crossed
+XC1P   v1n sumn cap_cmim w=41.98u l=41.98u   $ 53 units
+XC1N   v1p sump cap_cmim w=41.98u l=41.98u
+
+* ---------------- branch 2: vo unswitched +, crossed
+XC2P   von sumn cap_cmim w=5.72u l=5.72u   $ 1 units
+XC2N   vop sump cap_cmim w=5.72u l=5.72u
+
+* ---------------- branch 3: i2 direct -
+XS3PA  i2p l3p p1 p1b vdd vss tgate wn=9.00u wp=18.00u   $ R_on C <= 2 ns at ss_hot
+XS3PB  vcm l3p p2 p2b vdd vss tgate wn=9.00u wp=18.00u
+XC3P   l3p rdirp cap_cmim w=49.28u l=49.28u   $ 73 units
+XS3NA  i2n l3n p1 p1b vdd vss tgate wn=9.00u wp=18.00u   $ R_on C <= 2 ns at ss_hot
+XS3NB  vcm l3n p2 p2b vdd vss tgate wn=9.00u wp=18.00u
+XC3N   l3n rdirn cap_cmim w=49.28u l=49.28u   $ 73 units
+
+* ---------------- right plates, direct group, 3.65 pF a side
+* The early phases open these first, so the late switches inject no
+* signal-dependent charge onto the sampling capacitors.
+XRDIRPS rdirp sumn p1e p1eb vdd vss tgate wn=9.00u wp=18.00u
+XRDIRPV rdirp vcm p2e p2eb vdd vss tgate wn=9.00u wp=18.00u
+XRDIRNS rdirn sump p1e p1eb vdd vss tgate wn=9.00u wp=18.00u
+XRDIRNV rdirn vcm p2e p2eb vdd vss tgate wn=9.00u wp=18.00u
+
+* ---------------- estimated wire loads
+XWSP   sump vss cparasitic c=20f
+XWSN   sumn vss cparasitic c=20f
+XWOP   outp vss cparasitic c=50f
+XWON   outn vss cparasitic c=50f
+.ends int2

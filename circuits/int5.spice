@@ -1,0 +1,47 @@
+* ============================================================================
+* int5.spice: forward Euler integrator INT5 of the filter
+* ============================================================================
+* Typed out by parlad/netlist.py from the counts of parlad/design.py;
+* edit the generator, not this file. Capacitors are whole units of
+* 50 fF (trim array: 5.07 fF LSB), each branch one
+* cap_cmim of that many units' area and edge.
+.subckt int5 vxp vxn vop von outp outn vcm vbias ibias p1 p1b p2 p2b p1e p1eb p2e p2eb vdd vss
+
+* ---------------- amplifier and common-mode loop
+XOTA   sump sumn outp outn cmfb ibias vdd vss ota itail=260u
+XCMFB  outp outn cmfb vcm vbias p1 p1b p2 p2b vdd vss cmfb cs=400f cr=100f
+
+* ---------------- feedback
+XCFP   outp sumn cap_cmim w=74.11u l=74.11u   $ 165 units
+XCFN   outn sump cap_cmim w=74.11u l=74.11u
+
+* ---------------- branch 1: vx delayed +
+XS1PA  vxp l1p p1 p1b vdd vss tgate wn=6.50u wp=13.00u   $ R_on C <= 2 ns at ss_hot
+XS1PB  vcm l1p p2 p2b vdd vss tgate wn=6.50u wp=13.00u
+XC1P   l1p rdelp cap_cmim w=41.98u l=41.98u   $ 53 units
+XS1NA  vxn l1n p1 p1b vdd vss tgate wn=6.50u wp=13.00u   $ R_on C <= 2 ns at ss_hot
+XS1NB  vcm l1n p2 p2b vdd vss tgate wn=6.50u wp=13.00u
+XC1N   l1n rdeln cap_cmim w=41.98u l=41.98u   $ 53 units
+
+* ---------------- branch 2: vo delayed -, crossed
+XS2PA  von l2p p1 p1b vdd vss tgate wn=1.50u wp=3.00u   $ R_on C <= 2 ns at ss_hot
+XS2PB  vcm l2p p2 p2b vdd vss tgate wn=1.50u wp=3.00u
+XC2P   l2p rdelp cap_cmim w=17.27u l=17.27u   $ 9 units
+XS2NA  vop l2n p1 p1b vdd vss tgate wn=1.50u wp=3.00u   $ R_on C <= 2 ns at ss_hot
+XS2NB  vcm l2n p2 p2b vdd vss tgate wn=1.50u wp=3.00u
+XC2N   l2n rdeln cap_cmim w=17.27u l=17.27u   $ 9 units
+
+* ---------------- right plates, delayed group, 3.10 pF a side
+* The early phases open these first, so the late switches inject no
+* signal-dependent charge onto the sampling capacitors.
+XRDELPS rdelp sumn p2e p2eb vdd vss tgate wn=7.50u wp=15.00u
+XRDELPV rdelp vcm p1e p1eb vdd vss tgate wn=7.50u wp=15.00u
+XRDELNS rdeln sump p2e p2eb vdd vss tgate wn=7.50u wp=15.00u
+XRDELNV rdeln vcm p1e p1eb vdd vss tgate wn=7.50u wp=15.00u
+
+* ---------------- estimated wire loads
+XWSP   sump vss cparasitic c=20f
+XWSN   sumn vss cparasitic c=20f
+XWOP   outp vss cparasitic c=50f
+XWON   outn vss cparasitic c=50f
+.ends int5

@@ -1,0 +1,132 @@
+* ============================================================================
+* trimcap.spice: 5-bit binary-weighted input capacitor array
+* ============================================================================
+.subckt trimcap top bot code0 code1 code2 code3 code4 vcm vdd vss unit_w=5u
+
+* Switch width for one LSB unit. The code is static, so each bit has a bare
+* NMOS to bot and one to vcm with no dummies. Near VCM a transmission gate
+* of three times the width has only 30% less resistance, so NMOS alone is
+* used. Widths scale with the bit so that every bit settles with the same
+* time constant (0.55 ns at ss_hot) down to the PCell's least width.
+.param wsw={unit_w*unit_w/50u}
+.param wmin=0.3u
+
+* ----------------------------------------------------------------------------
+* C0, 38 units
+* ----------------------------------------------------------------------------
+XC0_01 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_02 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_03 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_04 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_05 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_06 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_07 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_08 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_09 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_10 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_11 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_12 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_13 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_14 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_15 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_16 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_17 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_18 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_19 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_20 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_21 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_22 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_23 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_24 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_25 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_26 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_27 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_28 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_29 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_30 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_31 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_32 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_33 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_34 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_35 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_36 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_37 top bot cap_cmim w={unit_w} l={unit_w}
+XC0_38 top bot cap_cmim w={unit_w} l={unit_w}
+
+* ----------------------------------------------------------------------------
+* Bit 0, 1 unit
+* ----------------------------------------------------------------------------
+XC1_01 top plate0 cap_cmim w={unit_w} l={unit_w}
+
+XS0    bot   code0  plate0 vss  sg13_hv_nmos w={max(wsw,wmin)}    l=0.45u ng=1  $ 12.9 k at ss_hot and VCM 1.5 V
+XV0    vcm   ncode0 plate0 vss  sg13_hv_nmos w={max(wsw,wmin)}    l=0.45u ng=1  $ same time constant on the vcm side
+XIN0   ncode0 code0 vss    vss  sg13_hv_nmos w=0.5u     l=0.45u ng=1  $ static, minimum size
+XIP0   ncode0 code0 vdd    vdd  sg13_hv_pmos w=1u       l=0.4u  ng=1
+
+* ----------------------------------------------------------------------------
+* Bit 1, 2 units
+* ----------------------------------------------------------------------------
+XC2_01 top plate1 cap_cmim w={unit_w} l={unit_w}
+XC2_02 top plate1 cap_cmim w={unit_w} l={unit_w}
+
+XS1    bot   code1  plate1 vss  sg13_hv_nmos w={max(2*wsw,wmin)} l=0.45u ng=1
+XV1    vcm   ncode1 plate1 vss  sg13_hv_nmos w={max(2*wsw,wmin)} l=0.45u ng=1
+XIN1   ncode1 code1 vss    vss  sg13_hv_nmos w=0.5u     l=0.45u ng=1
+XIP1   ncode1 code1 vdd    vdd  sg13_hv_pmos w=1u       l=0.4u  ng=1
+
+* ----------------------------------------------------------------------------
+* Bit 2, 4 units
+* ----------------------------------------------------------------------------
+XC4_01 top plate2 cap_cmim w={unit_w} l={unit_w}
+XC4_02 top plate2 cap_cmim w={unit_w} l={unit_w}
+XC4_03 top plate2 cap_cmim w={unit_w} l={unit_w}
+XC4_04 top plate2 cap_cmim w={unit_w} l={unit_w}
+
+XS2    bot   code2  plate2 vss  sg13_hv_nmos w={max(4*wsw,wmin)} l=0.45u ng=1
+XV2    vcm   ncode2 plate2 vss  sg13_hv_nmos w={max(4*wsw,wmin)} l=0.45u ng=1
+XIN2   ncode2 code2 vss    vss  sg13_hv_nmos w=0.5u     l=0.45u ng=1
+XIP2   ncode2 code2 vdd    vdd  sg13_hv_pmos w=1u       l=0.4u  ng=1
+
+* ----------------------------------------------------------------------------
+* Bit 3, 8 units
+* ----------------------------------------------------------------------------
+XC8_01 top plate3 cap_cmim w={unit_w} l={unit_w}
+XC8_02 top plate3 cap_cmim w={unit_w} l={unit_w}
+XC8_03 top plate3 cap_cmim w={unit_w} l={unit_w}
+XC8_04 top plate3 cap_cmim w={unit_w} l={unit_w}
+XC8_05 top plate3 cap_cmim w={unit_w} l={unit_w}
+XC8_06 top plate3 cap_cmim w={unit_w} l={unit_w}
+XC8_07 top plate3 cap_cmim w={unit_w} l={unit_w}
+XC8_08 top plate3 cap_cmim w={unit_w} l={unit_w}
+
+XS3    bot   code3  plate3 vss  sg13_hv_nmos w={max(8*wsw,wmin)} l=0.45u ng=1
+XV3    vcm   ncode3 plate3 vss  sg13_hv_nmos w={max(8*wsw,wmin)} l=0.45u ng=1
+XIN3   ncode3 code3 vss    vss  sg13_hv_nmos w=0.5u     l=0.45u ng=1
+XIP3   ncode3 code3 vdd    vdd  sg13_hv_pmos w=1u       l=0.4u  ng=1
+
+* ----------------------------------------------------------------------------
+* Bit 4, 16 units
+* ----------------------------------------------------------------------------
+XC16_01 top plate4 cap_cmim w={unit_w} l={unit_w}
+XC16_02 top plate4 cap_cmim w={unit_w} l={unit_w}
+XC16_03 top plate4 cap_cmim w={unit_w} l={unit_w}
+XC16_04 top plate4 cap_cmim w={unit_w} l={unit_w}
+XC16_05 top plate4 cap_cmim w={unit_w} l={unit_w}
+XC16_06 top plate4 cap_cmim w={unit_w} l={unit_w}
+XC16_07 top plate4 cap_cmim w={unit_w} l={unit_w}
+XC16_08 top plate4 cap_cmim w={unit_w} l={unit_w}
+XC16_09 top plate4 cap_cmim w={unit_w} l={unit_w}
+XC16_10 top plate4 cap_cmim w={unit_w} l={unit_w}
+XC16_11 top plate4 cap_cmim w={unit_w} l={unit_w}
+XC16_12 top plate4 cap_cmim w={unit_w} l={unit_w}
+XC16_13 top plate4 cap_cmim w={unit_w} l={unit_w}
+XC16_14 top plate4 cap_cmim w={unit_w} l={unit_w}
+XC16_15 top plate4 cap_cmim w={unit_w} l={unit_w}
+XC16_16 top plate4 cap_cmim w={unit_w} l={unit_w}
+
+XS4    bot   code4  plate4 vss  sg13_hv_nmos w={max(16*wsw,wmin)} l=0.45u ng=1
+XV4    vcm   ncode4 plate4 vss  sg13_hv_nmos w={max(16*wsw,wmin)} l=0.45u ng=1
+XIN4   ncode4 code4 vss    vss  sg13_hv_nmos w=0.5u     l=0.45u ng=1
+XIP4   ncode4 code4 vdd    vdd  sg13_hv_pmos w=1u       l=0.4u  ng=1
+
+.ends trimcap

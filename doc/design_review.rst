@@ -1,0 +1,154 @@
+==========================
+Parlad design review table
+==========================
+
+1. Findings on the plan
+=======================
+
+Each row below is a failing case found in the plan before design work, with
+its severity, the fix taken and the test or run that covers it. Figures name
+the run that produced them. "Not covered yet" means that no test or run shows
+the fault gone, and the row says why.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Compensating the load's C_R leaves the output node with zero net
+       capacitance and a pole at exactly z = -1.
+     - blocking
+     - The load's C_R is kept as a real element. The prototype is pre-tuned
+       by 0.99313 (printed by ``parlad.design``), which moves the centre back
+       to 200 kHz.
+     - ``tests/test_design.py::test_poles_inside_but_one`` (pole radii 0.0144,
+       0.9705, 0.9705, 0.9750, 0.9750) and ``test_ideal_centre``.
+   * - D2
+     - Rows with samples ran at tt only, so f0, trimmed gain and THD were never
+       judged at the other corners.
+     - blocking
+     - Split rows in the locked limits (f0, gain_trimmed, thd, model_trim at
+       every corner, their ``_mc`` twins with seeds at tt).
+     - The CI run of ``signoff run signoff/parlad.toml`` lists these rows at
+       tt, ss_cold, ss_hot and ff_hot (CI log).
+   * - D3
+     - A flat OTA current cannot settle INT5 and INT3.
+     - blocking
+     - Every OTA current is set from its own load and phase by
+       ``parlad.sizing``, which reads the integrator netlists and feeds the
+       tail currents back into ``parlad.netlist``.
+     - ``make sizing`` prints feedback factor, effective load, slewing charge,
+       gm and tail current per OTA and phase. The integrator step bench is not
+       built yet (see section 3).
+   * - D4
+     - A 110 uV kT/C share needs 267 pF.
+     - serious
+     - kT/C budget of 175 uV and OTA budget of 90 uV. The design script meets
+       166.7 uV with 120.1 pF.
+     - ``tests/test_design.py::test_ktc_within_budget``; the noise bench
+       prints ``ktc_uv``, ``ota_uv`` and ``cap_pf`` at 85 C.
+   * - D5
+     - INT1 without its C2 branch from INT2 shrinks the band to 23 kHz.
+     - serious
+     - INT1 carries the unswitched C2 branch; the design script first checks
+       its compensated equations against the bilinear ladder.
+     - ``tests/test_design.py::test_compensated_equations_equal_bilinear_ladder``
+       (errors below 1e-5 dB and 1e-5 %) and ``test_missing_c2_branch_is_caught``.
+   * - D6
+     - The 20 to 1 spread budget was wrong.
+     - serious
+     - Spreads are printed, not assumed (24 in INT1, 242 in INT2). Main unit
+       50 fF, trim LSB 5.07 fF in its own group.
+     - ``tests/test_design.py::test_rounded_counts_hold_response`` (rounded
+       counts move f0 by -0.02 % and gain by -0.046 dB) and
+       ``test_spreads_printed_and_near_plan``.
+   * - D7
+     - C0 = 34 gives a 0.252 dB step; C0 = 42 with code 16 gives +1.998 dB.
+     - serious
+     - C0 = 38 LSB, nominal and reset code 15.
+     - ``tests/test_design.py::test_trim_array_rejects_plan_faults``; the
+       trimarray bench at every corner.
+   * - D8
+     - The slewing current falls when cold, so settling is worst at ss_cold.
+     - serious
+     - ``parlad.sizing`` sizes slewing with 0.55 of the typical current at
+       ss_cold. The bias block gives 0.766 of typical there (startup bench).
+     - The integrator step bench is not built yet (see section 3); the
+       trimmed-gain row runs at ss_cold.
+   * - D9
+     - A 1.08 V logic one reads as zero in an sg13_hv inverter at 3.0 V.
+     - serious
+     - One level shifter per code bit, with a vddd pin; benches drive the code
+       at vddd levels.
+     - The trimarray bench drives the code through the shifters at every
+       corner and prints ``shifter_high_pct`` and ``shifter_low_pct``.
+   * - D10
+     - About 32 whole-filter transients may not fit a 30 minute CI.
+     - serious
+     - Records are cut by identification from short transients (section 2).
+     - Every whole-filter run prints ``cpu_s``; the CI log prints its wall
+       time.
+
+2. Suspected faults
+===================
+
+The suspected faults below were checked in the bench that the plan names for
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Id
+     - Suspicion
+     - Where it is checked
+   * - S1
+     - VCM moved by the CMFB reference charge.
+     - The response bench prints ``cm_out_mv`` and ``cm_in_mv``.
+   * - S2
+     - Early phases that lead on both edges overlap.
+     - The clock-generator bench prints the least gaps and ``early_rise_ns``.
+   * - S3
+     - The SC CMFB node has no DC path.
+     - Every transient starts from empty capacitors with ``uic``.
+   * - S4
+     - Switch conductance may be worst at ss_hot.
+     - Measured on the transmission gate: 277, 356 and 479 ohm at mid-rail
+       for tt, ss_cold and ss_hot (wn = 10 um), so switches are sized at
+       ss_hot.
+   * - S5
+     - INT3's feedback factor in phi2 is about 0.1.
+     - The noise bench prints each OTA's noise per phase and its share at the
+       output; INT3's phi2 noise reaches no sample.
+   * - S6
+     - The clock share of 0.1 mA.
+     - The clock-generator bench prints ``idd_ua``.
+   * - S7
+     - The NMOS cascode booster may leave saturation at ss_cold.
+     - The stability bench at ss_cold.
+
+3. Second review
+================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Id
+     - Case
+     - Outcome
+   * - R1
+     - A noise bench that stops the OTA integral at 2 MHz hides the folded
+       wideband noise.
+     - The noise bench integrates each OTA's .noise to 20 GHz and treats it
+       as sampled noise.
+   * - R2
+     - The filter can latch at power-up.
+     - Every whole-filter bench starts with all capacitors empty and the clock
+       running; the response bench prints the worst OTA input and output
+       common-mode error at the end of the run.

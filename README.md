@@ -1,0 +1,79 @@
+# Parlad
+
+Parlad is a fully differential switched-capacitor band-pass filter for the IF
+of a narrowband receiver on IHP SG13G2. It is centred at 200 kHz with a
+50 kHz bandwidth, clocked at 4 MHz, and its passband gain is set at
+production test by a 5-bit trim code. Every analog device is an sg13_hv
+transistor, a cap_cmim capacitor or an rppd resistor, and the filter works
+from 3.0 to 3.6 V over -40 to 85 C.
+
+The filter is a fourth-order band-pass derived from a doubly terminated
+second-order LC ladder through the bilinear transform. The exact bilinear
+ladder is realised with forward and backward Euler integrators only, by
+placing C_L = T^2/4L across each inductor and C_R = T/2R across each
+termination. The load's C_R is kept as a real element, which leaves an extra
+pole at z = 0.014, and the prototype is pre-tuned by 0.99313 to bring the
+centre back to 200 kHz.
+
+## 1 Block diagram
+
+The five integrators below share one clock generator, one bias block and
+the level shifters of the trim code.
+
+```
+            +--------+    v1     +--------+    vx     +--------+   vo
+ inp/inn -->|  INT1  |---------->|  INT2  |---------->|  INT3  |-----> outp/outn
+ (trim)     |  BE    |<----------|  BE    |<----------|  BE    |
+            +--------+    C2     +--------+   C_L2    +--------+
+              ^   |                 ^   |                 ^
+           i1 |   | v1           i2 |   | vx - vo         | i2
+            +--------+           +--------+               |
+            |  INT4  |           |  INT5  |---------------+
+            |  FE    |           |  FE    |
+            +--------+           +--------+
+
+ clk --> clkgen --> p1 p1b p2 p2b p1e p1eb p2e p2eb (all integrators)
+ bias --> ibias1..5, vcm, vbias      code[4:0] (vddd) --> lvlshift --> trim array
+```
+
+## 2 Results
+
+The table below gives the figures of the first cut at typical (tt, 3.3 V,
+27 C) on transistors, each with the run that produced it. Every row of the
+specification is judged by `signoff run signoff/parlad.toml` at tt, ss_cold,
+ss_hot and ff_hot, and rows still unmet are listed with their figures in
+`signoff/pending`.
+
+RESULTS_TABLE
+
+## 3 Use
+
+Two commands do all the set-up and work on a fresh machine:
+
+| command | what it does |
+|---|---|
+| `make` | builds the gm/ID tables, runs the design script, checks the generated integrator netlists and simulates the whole filter at typical, then prints the table of rows |
+| `make test` | runs every unit test and `signoff run` on each configuration in `signoff/` |
+
+Further targets: `make design` prints the capacitor counts, spreads and ideal
+figures; `make sizing` prints the load, feedback factor and current of every
+OTA in each phase; `make netlists` writes the integrator netlists again.
+
+## 4 Tools
+
+The project needs ngspice, the IHP SG13G2 kit under `PDK_ROOT`, Python 3
+with NumPy and pytest, and `signoff`, the sign-off command installed on the
+machine (read `signoff help`). The last line of `signoff run` is its verdict,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is listed in `signoff/pending`.
+
+## 5 Layout of the repository
+
+| folder | contents |
+|---|---|
+| `circuits/` | one SPICE subcircuit a block; `int1.spice` to `int5.spice` are written by `parlad/netlist.py` |
+| `benches/` | ngspice decks of the benches |
+| `parlad/` | design, sizing and measurement code |
+| `signoff/` | the locked limits, the configuration and the pending list |
+| `tests/` | unit tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `doc/` | the design review table and notes on design failures |
