@@ -36,7 +36,7 @@ VT11 t10 incm sin(0 {amp} 400k 0 0 33)
 EN   sn  incm sp incm -1
 
 .options method=gear reltol=1e-3 itl4=60
-.tran 2n 13.3u 0 5n uic
+.tran 2n 17.3u 0 5n uic
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(xdut.p1e) i(vdd) i(vddd) v(xdut.vcm)

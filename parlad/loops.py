@@ -8,7 +8,6 @@ noise and stability benches.
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
 from parlad import design as dsg
@@ -89,16 +88,7 @@ def network_deck(name, phase, net, header, netlist, analysis, circuits="circuits
 
 
 def run_deck(folder, name, text):
-    folder = Path(folder) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spice.spiceinit())
-    (folder / "run.sp").write_text(text)
-    proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
-    (folder / "run.log").write_text(log)
-    if proc.returncode != 0:
-        raise spice.SimulationError(f"ngspice failed in {folder}")
-    return log
+    return spice.run_in(Path(folder) / name, text)
 
 
 def figure(log, name):

@@ -24,6 +24,7 @@ from parlad import design as dsg
 from parlad import loops
 from parlad import measure as ms
 from parlad import sizing
+from parlad import spice
 
 BOLTZMANN = 1.380649e-23
 SIGNAL_PEAK = 0.8
@@ -126,11 +127,8 @@ def main():
     except Exception as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"ktc_uv = {parts['ktc'] * 1e6:.4g}")
-    print(f"ota_uv = {parts['ota'] * 1e6:.4g}")
-    print(f"noise_uv = {total * 1e6:.4g}")
-    print(f"cap_pf = {total_cap * scale * 1e12:.4g}")
-    print(f"dr_db = {dr:.4g}")
+    spice.print_figures({"ktc_uv": parts["ktc"] * 1e6, "ota_uv": parts["ota"] * 1e6, "noise_uv": total * 1e6,
+                   "cap_pf": total_cap * scale * 1e12, "dr_db": dr})
     return 0
 
 

@@ -16,11 +16,12 @@ from pathlib import Path
 import numpy as np
 
 from parlad import measure as ms
+from parlad import spice
 
 RATE = 4e6
 PERIOD = 1 / RATE
 RESPONSE_START = 3e-6      # bias and common-mode loops are up by then
-RESPONSE_SAMPLES = 40
+RESPONSE_SAMPLES = 56
 THD_START = 6e-6
 THD_SAMPLES = 40           # two periods of 200 kHz
 SAMPLE_LEAD = 0.5e-9
@@ -112,10 +113,11 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     cpu = cpu_seconds(args.dir)
-    if cpu is not None:
-        figures["cpu_s"] = cpu
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    if cpu is None:
+        print("error: no CPU time in the run log", file=sys.stderr)
+        return 1
+    figures["cpu_s"] = cpu
+    spice.print_figures(figures)
     return 0
 
 

@@ -54,3 +54,25 @@ def run(deck_text, folder, name="run", timeout=600):
     if proc.returncode != 0 or "Error" in log and "fatal" in log.lower():
         raise SimulationError(f"ngspice failed in {folder}: see {name}.log")
     return log
+
+
+def run_in(folder, text, expect=None):
+    """Run a deck as run.sp in its own folder and return the log text.
+
+    A non-zero exit, or a missing output file named by expect, is an error.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "run.sp").write_text(text)
+    proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    (folder / "run.log").write_text(log)
+    if proc.returncode != 0 or (expect and not (folder / expect).exists()):
+        raise SimulationError(f"ngspice failed in {folder}")
+    return log
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -4,13 +4,12 @@
 """Command bench: pick the code at 3.3 V and 27 C, hold it at the corner.
 
 Both runs use the corner's process and the same mismatch sample. Prints
-gain_db (trimmed, at the corner), pick_db (untrimmed, at the trim point),
-untrimmed_db (code 15 at the corner is not run; see the response bench) and code.
+gain_db (trimmed, at the corner), pick_db (untrimmed, at the trim point) and
+the code. The untrimmed gain at the corner is the response bench's passband_db.
 """
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -63,13 +62,10 @@ def tone_gain_db(folder, vdd):
 
 def run(folder, name, deck):
     path = Path(folder) / name
-    path.mkdir(parents=True, exist_ok=True)
-    (path / ".spiceinit").write_text(spice.spiceinit())
-    (path / "run.sp").write_text(deck)
-    proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=path, capture_output=True, text=True)
-    (path / "run.log").write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0 or not (path / "tone.txt").exists():
-        raise ms.MeasurementError(f"ngspice failed in {path}")
+    try:
+        spice.run_in(path, deck, expect="tone.txt")
+    except spice.SimulationError as error:
+        raise ms.MeasurementError(str(error))
     return path
 
 
@@ -91,11 +87,11 @@ def main():
     except ms.MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    cpu = sum(filter(None, (post.cpu_seconds(pick_dir), post.cpu_seconds(hold_dir))))
-    print(f"pick_db = {pick_db:.4f}")
-    print(f"code = {code}")
-    print(f"gain_db = {gain_db:.4f}")
-    print(f"cpu_s = {cpu:.1f}")
+    cpu = [post.cpu_seconds(pick_dir), post.cpu_seconds(hold_dir)]
+    if None in cpu:
+        print("error: no CPU time in a run log", file=sys.stderr)
+        return 1
+    spice.print_figures({"pick_db": pick_db, "code": code, "gain_db": gain_db, "cpu_s": sum(cpu)})
     return 0
 
 

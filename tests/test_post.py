@@ -1,0 +1,105 @@
+# ============================================================================
+# test_post.py: bench figures from synthetic waveform files
+# ============================================================================
+import math
+
+import numpy as np
+import pytest
+
+from parlad import design as dsg
+from parlad import measure as ms
+from parlad import post
+
+RATE = 4e6
+STEP = 2.5e-9
+
+
+def write_wave(path, columns):
+    """Write columns as ngspice wrdata does: a time column before each vector."""
+    time = columns[0]
+    rows = []
+    for values in columns[1:]:
+        rows += [time, values]
+    np.savetxt(path, np.column_stack(rows))
+
+
+def phase_clock(time, vdd=3.3):
+    # p1e high from 5 ns to 120 ns of every period
+    phase = np.mod(time, 1 / RATE)
+    return np.where((phase > 5e-9) & (phase < 120e-9), vdd, 0.0)
+
+
+def held(samples, time):
+    """A staircase that holds sample n from its instant to the next one."""
+    index = np.clip(np.floor((time - 110e-9) * RATE).astype(int), 0, len(samples) - 1)
+    return samples[index]
+
+
+def filter_record(stop, tones, gain=1.0):
+    d = dsg.design()
+    n = int(stop * RATE) + 2
+    instants = 119e-9 + np.arange(n) / RATE
+    u = sum(0.04 * np.sin(2 * math.pi * f * instants + 0.3 * k) for k, f in enumerate(tones))
+    y = gain * dsg.simulate(d.integrators, u)[:, dsg.NODES.index("vo")]
+    time = np.arange(0, stop - 1e-9, STEP) + 0.3e-9
+    return time, held(u, time), held(y, time)
+
+
+def test_phase_edges_on_grid():
+    time = np.arange(0, 20e-6, 0.5e-9)
+    edges = post.phase_edges(time, phase_clock(time), 1.65, 3e-6, 40)
+    assert np.allclose(np.diff(edges), 1 / RATE, atol=1e-12)
+    assert edges[0] == pytest.approx(3e-6 + 120e-9, abs=1e-9)
+
+
+def test_phase_edges_too_few_fails():
+    time = np.arange(0, 5e-6, 0.5e-9)
+    with pytest.raises(ms.MeasurementError):
+        post.phase_edges(time, phase_clock(time), 1.65, 3e-6, 40)
+
+
+def test_response_figures_from_file(tmp_path):
+    d = dsg.design()
+    time, vin, vout = filter_record(17.3e-6, post.RESPONSE_TONES)
+    idd = np.full_like(time, -1e-3)
+    write_wave(tmp_path / "response.txt", [time, vin, vout, phase_clock(time), idd, np.zeros_like(time)])
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 12.5\n")
+    figures = post.response(tmp_path, 3.3, 1.2)
+    assert figures["f0_khz"] == pytest.approx(d.rounded["f0_hz"] / 1e3, rel=2e-3)
+    assert figures["passband_db"] == pytest.approx(d.rounded["gain_db"], abs=0.02)
+    assert figures["att100_db"] == pytest.approx(d.rounded["att100_db"], abs=0.05)
+    assert figures["power_mw"] == pytest.approx(3.3, rel=1e-3)
+
+
+def test_response_sees_half_gain(tmp_path):
+    time, vin, vout = filter_record(17.3e-6, post.RESPONSE_TONES, gain=0.5)
+    write_wave(tmp_path / "response.txt", [time, vin, vout, phase_clock(time), -np.ones_like(time) * 1e-3,
+                                           np.zeros_like(time)])
+    figures = post.response(tmp_path, 3.3, 1.2)
+    assert figures["passband_db"] == pytest.approx(dsg.design().rounded["gain_db"] - 6.02, abs=0.03)
+
+
+def test_response_garbled_file_fails(tmp_path):
+    (tmp_path / "response.txt").write_text("0 1 0 2 0 3 0 4 0 5\nnot numbers\n")
+    with pytest.raises(ms.MeasurementError):
+        post.response(tmp_path, 3.3, 1.2)
+
+
+def test_thd_figure_from_file(tmp_path):
+    d = dsg.design()
+    stop = 16.3e-6
+    n = int(stop * RATE) + 2
+    instants = 119e-9 + np.arange(n) / RATE
+    u = 0.8 * np.sin(2 * math.pi * 200e3 * instants)
+    y = dsg.simulate(d.integrators, u)[:, dsg.NODES.index("vo")]
+    y = y + 1e-3 * np.sin(2 * math.pi * 600e3 * instants)
+    time = np.arange(0, stop - 1e-9, STEP) + 0.3e-9
+    write_wave(tmp_path / "thd.txt", [time, held(u, time), held(y, time), phase_clock(time)])
+    figures = post.thd(tmp_path, 3.3, 1.2)
+    expected = 20 * math.log10(1e-3 / (figures["out_vpp"] / 2))
+    assert figures["thd_db"] == pytest.approx(expected, abs=0.3)
+    assert figures["out_vpp"] == pytest.approx(1.6, rel=0.02)
+
+
+def test_cpu_seconds_missing_log(tmp_path):
+    assert post.cpu_seconds(tmp_path) is None
