@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR ?= /tmp
 
-.PHONY: all typical gmid design netlists sizing check-netlists test unit signoff crossings clean
+.PHONY: all typical gmid design netlists sizing check-netlists test unit signoff clean
 
 all: typical
 
@@ -45,10 +45,6 @@ signoff:
 	@for c in $(CONFIGS); do echo "== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c || exit 1; done
 
 test: gmid check-netlists unit signoff
-
-# Crossings of the specification's ranges, run by hand outside CI.
-crossings:
-	$(PYTHON) -m parlad.crossings
 
 clean:
 	rm -rf build

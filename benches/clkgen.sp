@@ -2,10 +2,6 @@ clkgen bench: gaps, early lead, skew, window and supply current
 * ============================================================================
 * clkgen.sp: clock generator phases into 2 pF switch loads
 * ============================================================================
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
 .param vdd=3.3
 .include circuits/clkgen.spice
 .option method=gear reltol=1e-3

@@ -2,10 +2,6 @@ lvlshift bench: output levels, delay and static supply current
 * ============================================================================
 * lvlshift.sp: level shifter driven at vddd levels
 * ============================================================================
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
 .param vdd=3.3
 .param vddd=1.2
 .include circuits/lvlshift.spice

@@ -2,10 +2,6 @@ Parlad bias start-up from zero supply
 * ============================================================================
 * startup.sp: reference start-up with 1 us and 1 ms supply ramps
 * ============================================================================
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
 .param vdd=3.3
 .include circuits/bias.spice
 .option method=gear reltol=1e-3

@@ -5,7 +5,6 @@
 phase (switches held, switched capacitors as their average load), for the
 noise and stability benches.
 """
-import math
 import os
 import re
 from pathlib import Path
@@ -91,15 +90,7 @@ def run_deck(folder, name, text):
     return spice.run_in(Path(folder) / name, text)
 
 
-def figure(log, name):
-    """A 'name = value' line of a log; a missing one is an error."""
-    found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
-    if not found:
-        raise spice.SimulationError(f"{name} was not printed")
-    value = float(found[-1])
-    if not math.isfinite(value):
-        raise spice.SimulationError(f"{name} is {value}")
-    return value
+figure = spice.figure
 
 
 def signoff_inputs():

@@ -1,7 +1,9 @@
 # ============================================================================
 # spice.py: ngspice runs for the design scripts
 # ============================================================================
+import math
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -76,3 +78,14 @@ def run_in(folder, text, expect=None):
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def figure(log, name):
+    """A 'name = value' line of a log; a missing one is an error."""
+    found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if not found:
+        raise SimulationError(f"{name} was not printed")
+    value = float(found[-1])
+    if not math.isfinite(value):
+        raise SimulationError(f"{name} is {value}")
+    return value

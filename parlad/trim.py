@@ -13,6 +13,7 @@ import re
 import sys
 from pathlib import Path
 
+from parlad import filterbench
 from parlad import measure as ms
 from parlad import post
 from parlad import spice
@@ -24,7 +25,7 @@ WINDOW = 20             # samples, one period of 200 kHz
 LEAD = 10               # samples ahead of the window for deflation
 
 
-def filter_deck(title, header, netlist, vdd, vddd, code, stop, temp=None):
+def filter_deck(title, header, netlist, vdd, vddd, code, stop, temp=None, max_step="5n"):
     text = header
     if temp is not None:
         text = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", text)
@@ -38,7 +39,7 @@ def filter_deck(title, header, netlist, vdd, vddd, code, stop, temp=None):
               f"VTONE sp incm sin(0 {TONE_AMPLITUDE} 200k)",
               "ETONE sn incm sp incm -1",
               ".options method=gear reltol=1e-3 itl4=60",
-              f".tran 2n {stop * 1e6:.2f}u 0 5n uic",
+              f".tran 2n {stop * 1e6:.2f}u 0 {max_step} uic",
               ".control",
               "save v(inp) v(inn) v(outp) v(outn) v(xdut.p1e)",
               "run",
@@ -60,13 +61,11 @@ def tone_gain_db(folder, vdd):
     return 20 * math.log10(abs(out / ms.tone(vin[-WINDOW:], 200e3, post.RATE)))
 
 
-def run(folder, name, deck):
-    path = Path(folder) / name
+def run(folder, name, make_deck):
     try:
-        spice.run_in(path, deck, expect="tone.txt")
+        return filterbench.run_with_retries(Path(folder) / name, make_deck, "tone.txt")
     except spice.SimulationError as error:
         raise ms.MeasurementError(str(error))
-    return path
 
 
 def main():
@@ -77,21 +76,19 @@ def main():
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
     stop = START + (WINDOW + LEAD + 2) * post.PERIOD
     try:
-        pick_dir = run(folder, "pick", filter_deck("Parlad trim point: 3.3 V, 27 C, code 15",
-                                                   header, netlist, 3.3, 1.2, 15, stop, temp=27))
+        pick_dir, pick_cpu, _ = run(folder, "pick", lambda step: filter_deck(
+            "Parlad trim point: 3.3 V, 27 C, code 15", header, netlist, 3.3, 1.2, 15, stop,
+            temp=27, max_step=step))
         pick_db = tone_gain_db(pick_dir, 3.3)
         code = ms.pick_code(pick_db)
-        hold_dir = run(folder, "hold", filter_deck(f"Parlad trimmed at the corner: code {code}",
-                                                   header, netlist, vdd, vddd, code, stop))
+        hold_dir, hold_cpu, _ = run(folder, "hold", lambda step: filter_deck(
+            f"Parlad trimmed at the corner: code {code}", header, netlist, vdd, vddd, code, stop,
+            max_step=step))
         gain_db = tone_gain_db(hold_dir, vdd)
     except ms.MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    cpu = [post.cpu_seconds(pick_dir), post.cpu_seconds(hold_dir)]
-    if None in cpu:
-        print("error: no CPU time in a run log", file=sys.stderr)
-        return 1
-    spice.print_figures({"pick_db": pick_db, "code": code, "gain_db": gain_db, "cpu_s": sum(cpu)})
+    spice.print_figures({"pick_db": pick_db, "code": code, "gain_db": gain_db, "cpu_s": pick_cpu + hold_cpu})
     return 0
 
 

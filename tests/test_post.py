@@ -103,3 +103,14 @@ def test_thd_figure_from_file(tmp_path):
 
 def test_cpu_seconds_missing_log(tmp_path):
     assert post.cpu_seconds(tmp_path) is None
+
+
+def test_filterbench_deck_keeps_levels_and_sets_step():
+    from parlad import filterbench
+    text = filterbench.deck("response", "* header", "/some/cells.spice", "0.6n")
+    assert ".include /some/cells.spice" in text
+    assert "circuits/ota.spice" not in text and "circuits/tgate.spice" not in text
+    assert "circuits/int1.spice" in text and "circuits/parlad.spice" in text
+    assert "benches/harness.inc" in text
+    tran = [line for line in text.splitlines() if line.startswith(".tran")]
+    assert tran and tran[0].split()[4] == "0.6n"
