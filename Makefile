@@ -34,7 +34,7 @@ check-netlists:
 
 # ---------------------------------------------------------------- the filter at typical
 typical: gmid design check-netlists
-	$(SIGNOFF) sim signoff/parlad.toml response --corner tt
+	$(SIGNOFF) sim signoff/parlad.toml response --corner tt --samples 0
 	@cat build/signoff/parlad.sim.response/spec/table.md
 
 # ---------------------------------------------------------------- tests and sign-off

@@ -43,8 +43,12 @@ the fault gone, and the row says why.
        ``parlad.sizing``, which reads the integrator netlists and feeds the
        tail currents back into ``parlad.netlist``.
      - ``make sizing`` prints feedback factor, effective load, slewing charge,
-       gm and tail current per OTA and phase. The integrator step bench is not
-       built yet (see section 3).
+       gm and tail current per OTA and phase. The integrator step bench
+       (``parlad.intstep``, rows step_slew and step_error at ss_cold and
+       ss_hot) run by hand gave a residual error of at most 3.7 ppm at tt
+       and 33.4 ppm at ss_cold, and a longest slewing time of 32.4 ns at tt
+       and 48.2 ns at ss_cold (INT4), over the 30 ns budget. The slewing row
+       is pending.
    * - D4
      - A 110 uV kT/C share needs 267 pF.
      - serious
@@ -78,8 +82,12 @@ the fault gone, and the row says why.
      - serious
      - ``parlad.sizing`` sizes slewing with 0.55 of the typical current at
        ss_cold. The bias block gives 0.766 of typical there (startup bench).
-     - The integrator step bench is not built yet (see section 3); the
-       trimmed-gain row runs at ss_cold.
+     - The integrator step bench at ss_cold (48.2 ns, 33.4 ppm) and at the
+       crossing of ff transistors with wcs passives, -40 C and 3.0 V
+       (51.2 ns, 15.9 ppm), run by hand. Slewing misses its 30 ns budget
+       because the sizing leaves out the jump that the summing node makes
+       when the input capacitors close onto it; the step rows run in CI at
+       ss_cold and ss_hot, and the trimmed-gain row at every corner.
    * - D9
      - A 1.08 V logic one reads as zero in an sg13_hv inverter at 3.0 V.
      - serious
@@ -112,7 +120,9 @@ them.
      - The response bench prints ``cm_out_mv`` and ``cm_in_mv``.
    * - S2
      - Early phases that lead on both edges overlap.
-     - The clock-generator bench prints the least gaps and ``early_rise_ns``.
+     - The clock-generator bench prints the least gaps and ``early_rise_ns``
+       (rows clock_gap, clock_lead_min, clock_lead_max, clock_early_rise at
+       every corner).
    * - S3
      - The SC CMFB node has no DC path.
      - Every transient starts from empty capacitors with ``uic``.
@@ -127,10 +137,14 @@ them.
        output; INT3's phi2 noise reaches no sample.
    * - S6
      - The clock share of 0.1 mA.
-     - The clock-generator bench prints ``idd_ua``.
+     - The clock-generator bench prints ``idd_ua``: 247 uA at tt into eight
+       2 pF loads, of which about 211 uA is the C V f of the loads. The share
+       does not hold, and the power row carries it.
    * - S7
      - The NMOS cascode booster may leave saturation at ss_cold.
-     - The stability bench at ss_cold.
+     - The stability bench at ss_cold gives a least booster margin of
+       67.7 degrees (CI run), and the OTA keeps 92.4 dB of gain at the ends
+       of its swing there (``benches/ota_loop.sp`` run by hand).
 
 3. Second review
 ================

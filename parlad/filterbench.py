@@ -7,9 +7,9 @@ Usage: python3 -m parlad.filterbench response|thd
 
 A whole-filter transient can stop with "timestep too small" a few
 nanoseconds after a clock edge, at a time that moves with every change of
-step control. Such a run is repeated with a smaller largest step, up to the
-last entry of MAX_STEPS, and its figures come from the first run that
-completes. Every attempt's CPU time is counted.
+step control or pivoting. Such a run is repeated with the next entry of
+ATTEMPTS (largest step and pivot threshold), and its figures come from the
+first run that completes. Every attempt's CPU time is counted.
 """
 import os
 import re
@@ -21,13 +21,15 @@ from parlad import post
 from parlad import spice
 
 LEVELS = ["int1", "int2", "int3", "int4", "int5", "parlad"]
-MAX_STEPS = ["5n", "1n", "0.6n", "0.4n"]
+ATTEMPTS = [("5n", ""), ("5n", "pivrel=0.1"), ("1n", ""), ("1n", "pivrel=0.1"),
+            ("0.6n", ""), ("0.6n", "pivrel=0.1"), ("0.4n", ""), ("0.4n", "pivrel=0.1")]
 STOPPED = "Timestep too small"
 WAVES = {"response": "response.txt", "thd": "thd.txt"}
 
 
-def deck(name, header, netlist, max_step, root=None):
-    """The bench deck with the corner's models and cells and the given largest step."""
+def deck(name, header, netlist, attempt, root=None):
+    """The bench deck with the corner's models and cells, and the attempt's step control."""
+    max_step, options = attempt
     root = Path(root or Path.cwd())
     lines = (root / "benches" / f"{name}.sp").read_text().splitlines()
     out = [lines[0], header, f".include {netlist}"]
@@ -38,6 +40,8 @@ def deck(name, header, netlist, max_step, root=None):
             if path.parts[0] == "circuits" and path.stem not in LEVELS:
                 continue
             line = f".include {root / path}"
+        if options and re.match(r"^\.options\b", line, re.I):
+            line = f"{line} {options}"
         m = re.match(r"^\.tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", line, re.I)
         if m:
             line = f".tran {m.group(1)} {m.group(2)} {m.group(3)} {max_step}{m.group(5)}"
@@ -46,12 +50,12 @@ def deck(name, header, netlist, max_step, root=None):
 
 
 def run_with_retries(folder, make_deck, expect):
-    """Run decks from make_deck(max_step) until one completes; return its folder and the CPU time."""
+    """Run decks from make_deck(attempt) until one completes; return its folder, CPU time and retries."""
     cpu = 0.0
-    for attempt, max_step in enumerate(MAX_STEPS):
-        path = Path(folder) / f"attempt{attempt}"
+    for number, attempt in enumerate(ATTEMPTS):
+        path = Path(folder) / f"attempt{number}"
         try:
-            log = spice.run_in(path, make_deck(max_step), expect=expect)
+            log = spice.run_in(path, make_deck(attempt), expect=expect)
         except spice.SimulationError:
             log = (path / "run.log").read_text() if (path / "run.log").exists() else ""
             if STOPPED not in log:
@@ -61,7 +65,7 @@ def run_with_retries(folder, make_deck, expect):
             raise spice.SimulationError(f"no CPU time in {path / 'run.log'}")
         cpu += seconds
         if STOPPED not in log:
-            return path, cpu, attempt
+            return path, cpu, number
     raise spice.SimulationError(f"every attempt stopped with '{STOPPED}' in {folder}")
 
 

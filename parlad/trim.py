@@ -25,7 +25,7 @@ WINDOW = 20             # samples, one period of 200 kHz
 LEAD = 10               # samples ahead of the window for deflation
 
 
-def filter_deck(title, header, netlist, vdd, vddd, code, stop, temp=None, max_step="5n"):
+def filter_deck(title, header, netlist, vdd, vddd, code, stop, temp=None, attempt=("5n", "")):
     text = header
     if temp is not None:
         text = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", text)
@@ -38,8 +38,8 @@ def filter_deck(title, header, netlist, vdd, vddd, code, stop, temp=None, max_st
               f".include {root}/benches/harness.inc",
               f"VTONE sp incm sin(0 {TONE_AMPLITUDE} 200k)",
               "ETONE sn incm sp incm -1",
-              ".options method=gear reltol=1e-3 itl4=60",
-              f".tran 2n {stop * 1e6:.2f}u 0 {max_step} uic",
+              f".options method=gear reltol=1e-3 itl4=60 {attempt[1]}",
+              f".tran 2n {stop * 1e6:.2f}u 0 {attempt[0]} uic",
               ".control",
               "save v(inp) v(inn) v(outp) v(outn) v(xdut.p1e)",
               "run",
@@ -78,12 +78,12 @@ def main():
     try:
         pick_dir, pick_cpu, _ = run(folder, "pick", lambda step: filter_deck(
             "Parlad trim point: 3.3 V, 27 C, code 15", header, netlist, 3.3, 1.2, 15, stop,
-            temp=27, max_step=step))
+            temp=27, attempt=step))
         pick_db = tone_gain_db(pick_dir, 3.3)
         code = ms.pick_code(pick_db)
         hold_dir, hold_cpu, _ = run(folder, "hold", lambda step: filter_deck(
             f"Parlad trimmed at the corner: code {code}", header, netlist, vdd, vddd, code, stop,
-            max_step=step))
+            attempt=step))
         gain_db = tone_gain_db(hold_dir, vdd)
     except ms.MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -107,10 +107,12 @@ def test_cpu_seconds_missing_log(tmp_path):
 
 def test_filterbench_deck_keeps_levels_and_sets_step():
     from parlad import filterbench
-    text = filterbench.deck("response", "* header", "/some/cells.spice", "0.6n")
+    text = filterbench.deck("response", "* header", "/some/cells.spice", ("0.6n", "pivrel=0.1"))
     assert ".include /some/cells.spice" in text
     assert "circuits/ota.spice" not in text and "circuits/tgate.spice" not in text
     assert "circuits/int1.spice" in text and "circuits/parlad.spice" in text
     assert "benches/harness.inc" in text
     tran = [line for line in text.splitlines() if line.startswith(".tran")]
     assert tran and tran[0].split()[4] == "0.6n"
+    options = [line for line in text.splitlines() if line.startswith(".options")]
+    assert options and options[0].endswith("pivrel=0.1")
