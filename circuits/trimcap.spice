@@ -61,7 +61,7 @@ XC1_01 top plate0 cap_cmim w={unit_w} l={unit_w}
 XS0    bot   code0  plate0 vss  sg13_hv_nmos w={max(wsw,wmin)}    l=0.45u ng=1  $ 12.9 k at ss_hot and VCM 1.5 V
 XV0    vcm   ncode0 plate0 vss  sg13_hv_nmos w={max(wsw,wmin)}    l=0.45u ng=1  $ same time constant on the vcm side
 XIN0   ncode0 code0 vss    vss  sg13_hv_nmos w=0.5u     l=0.45u ng=1  $ static, minimum size
-XIP0   ncode0 code0 vdd    vdd  sg13_hv_pmos w=1u       l=0.4u  ng=1
+XIP0   ncode0 code0 vdd    vdd  sg13_hv_pmos w=1u       l=0.4u  ng=1           $ complement of the static code bit
 
 * ----------------------------------------------------------------------------
 * Bit 1, 2 units
@@ -69,10 +69,10 @@ XIP0   ncode0 code0 vdd    vdd  sg13_hv_pmos w=1u       l=0.4u  ng=1
 XC2_01 top plate1 cap_cmim w={unit_w} l={unit_w}
 XC2_02 top plate1 cap_cmim w={unit_w} l={unit_w}
 
-XS1    bot   code1  plate1 vss  sg13_hv_nmos w={max(2*wsw,wmin)} l=0.45u ng=1
-XV1    vcm   ncode1 plate1 vss  sg13_hv_nmos w={max(2*wsw,wmin)} l=0.45u ng=1
-XIN1   ncode1 code1 vss    vss  sg13_hv_nmos w=0.5u     l=0.45u ng=1
-XIP1   ncode1 code1 vdd    vdd  sg13_hv_pmos w=1u       l=0.4u  ng=1
+XS1    bot   code1  plate1 vss  sg13_hv_nmos w={max(2*wsw,wmin)} l=0.45u ng=1  $ to bot when the bit is set, width by bit weight
+XV1    vcm   ncode1 plate1 vss  sg13_hv_nmos w={max(2*wsw,wmin)} l=0.45u ng=1  $ to vcm when clear, so the bit sends no charge
+XIN1   ncode1 code1 vss    vss  sg13_hv_nmos w=0.5u     l=0.45u ng=1           $ complement of the static code bit
+XIP1   ncode1 code1 vdd    vdd  sg13_hv_pmos w=1u       l=0.4u  ng=1           $ complement of the static code bit
 
 * ----------------------------------------------------------------------------
 * Bit 2, 4 units
@@ -82,10 +82,10 @@ XC4_02 top plate2 cap_cmim w={unit_w} l={unit_w}
 XC4_03 top plate2 cap_cmim w={unit_w} l={unit_w}
 XC4_04 top plate2 cap_cmim w={unit_w} l={unit_w}
 
-XS2    bot   code2  plate2 vss  sg13_hv_nmos w={max(4*wsw,wmin)} l=0.45u ng=1
-XV2    vcm   ncode2 plate2 vss  sg13_hv_nmos w={max(4*wsw,wmin)} l=0.45u ng=1
-XIN2   ncode2 code2 vss    vss  sg13_hv_nmos w=0.5u     l=0.45u ng=1
-XIP2   ncode2 code2 vdd    vdd  sg13_hv_pmos w=1u       l=0.4u  ng=1
+XS2    bot   code2  plate2 vss  sg13_hv_nmos w={max(4*wsw,wmin)} l=0.45u ng=1  $ to bot when the bit is set, width by bit weight
+XV2    vcm   ncode2 plate2 vss  sg13_hv_nmos w={max(4*wsw,wmin)} l=0.45u ng=1  $ to vcm when clear, so the bit sends no charge
+XIN2   ncode2 code2 vss    vss  sg13_hv_nmos w=0.5u     l=0.45u ng=1           $ complement of the static code bit
+XIP2   ncode2 code2 vdd    vdd  sg13_hv_pmos w=1u       l=0.4u  ng=1           $ complement of the static code bit
 
 * ----------------------------------------------------------------------------
 * Bit 3, 8 units
@@ -99,10 +99,10 @@ XC8_06 top plate3 cap_cmim w={unit_w} l={unit_w}
 XC8_07 top plate3 cap_cmim w={unit_w} l={unit_w}
 XC8_08 top plate3 cap_cmim w={unit_w} l={unit_w}
 
-XS3    bot   code3  plate3 vss  sg13_hv_nmos w={max(8*wsw,wmin)} l=0.45u ng=1
-XV3    vcm   ncode3 plate3 vss  sg13_hv_nmos w={max(8*wsw,wmin)} l=0.45u ng=1
-XIN3   ncode3 code3 vss    vss  sg13_hv_nmos w=0.5u     l=0.45u ng=1
-XIP3   ncode3 code3 vdd    vdd  sg13_hv_pmos w=1u       l=0.4u  ng=1
+XS3    bot   code3  plate3 vss  sg13_hv_nmos w={max(8*wsw,wmin)} l=0.45u ng=1  $ to bot when the bit is set, width by bit weight
+XV3    vcm   ncode3 plate3 vss  sg13_hv_nmos w={max(8*wsw,wmin)} l=0.45u ng=1  $ to vcm when clear, so the bit sends no charge
+XIN3   ncode3 code3 vss    vss  sg13_hv_nmos w=0.5u     l=0.45u ng=1           $ complement of the static code bit
+XIP3   ncode3 code3 vdd    vdd  sg13_hv_pmos w=1u       l=0.4u  ng=1           $ complement of the static code bit
 
 * ----------------------------------------------------------------------------
 * Bit 4, 16 units
@@ -124,9 +124,9 @@ XC16_14 top plate4 cap_cmim w={unit_w} l={unit_w}
 XC16_15 top plate4 cap_cmim w={unit_w} l={unit_w}
 XC16_16 top plate4 cap_cmim w={unit_w} l={unit_w}
 
-XS4    bot   code4  plate4 vss  sg13_hv_nmos w={max(16*wsw,wmin)} l=0.45u ng=1
-XV4    vcm   ncode4 plate4 vss  sg13_hv_nmos w={max(16*wsw,wmin)} l=0.45u ng=1
-XIN4   ncode4 code4 vss    vss  sg13_hv_nmos w=0.5u     l=0.45u ng=1
-XIP4   ncode4 code4 vdd    vdd  sg13_hv_pmos w=1u       l=0.4u  ng=1
+XS4    bot   code4  plate4 vss  sg13_hv_nmos w={max(16*wsw,wmin)} l=0.45u ng=1 $ to bot when the bit is set, width by bit weight
+XV4    vcm   ncode4 plate4 vss  sg13_hv_nmos w={max(16*wsw,wmin)} l=0.45u ng=1 $ to vcm when clear, so the bit sends no charge
+XIN4   ncode4 code4 vss    vss  sg13_hv_nmos w=0.5u     l=0.45u ng=1           $ complement of the static code bit
+XIP4   ncode4 code4 vdd    vdd  sg13_hv_pmos w=1u       l=0.4u  ng=1           $ complement of the static code bit
 
 .ends trimcap

@@ -98,9 +98,14 @@ the fault gone, and the row says why.
    * - D10
      - About 32 whole-filter transients may not fit a 30 minute CI.
      - serious
-     - Records are cut by identification from short transients (section 2).
-     - Every whole-filter run prints ``cpu_s``; the CI log prints its wall
-       time.
+     - A 3.2 us whole-filter transient at tt took 151 s of CPU, about 47 s
+       per microsecond, so steady-state records of 90 us did not fit. The
+       records are now 17.3 us (response, ARX fit), 16.3 us (THD) and twice
+       12 us (trim), with the free response removed by deflation instead of
+       waited out. Runs that stop with "timestep too small" are repeated
+       with other step and pivot settings.
+     - Every whole-filter run prints ``cpu_s`` (840 to 1700 s in the CI
+       rehearsal) and ``retries``; ``.ci/run`` prints its wall time.
 
 2. Suspected faults
 ===================
@@ -159,10 +164,17 @@ them.
    * - R1
      - A noise bench that stops the OTA integral at 2 MHz hides the folded
        wideband noise.
-     - The noise bench integrates each OTA's .noise to 20 GHz and treats it
-       as sampled noise.
+     - The noise bench integrates each OTA's .noise from 1 kHz to 20 GHz,
+       well past every closed-loop bandwidth, treats the total as sampled
+       noise spread over 0 to 2 MHz and applies the noise gain of the
+       integrator that the frozen charge enters. OTA noise then comes to
+       191 uV at tt and 85 C, and the dynamic range to 67.0 dB (pending).
    * - R2
      - The filter can latch at power-up.
-     - Every whole-filter bench starts with all capacitors empty and the clock
-       running; the response bench prints the worst OTA input and output
-       common-mode error at the end of the run.
+     - Every whole-filter bench starts with all capacitors empty, the
+       supplies switched on at once and the clock running, and the response
+       bench prints the worst OTA input and output common-mode error at the
+       end of the run (rows start_cm_out and start_cm_in, 100 mV, at every
+       corner; 1.9 and 2.8 mV at tt in the CI rehearsal). A 1 ms supply
+       ramp of the whole filter is not simulated, because it spans 4000
+       clock periods; the reference's 1 ms ramp is, in the startup bench.

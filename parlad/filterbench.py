@@ -21,8 +21,10 @@ from parlad import post
 from parlad import spice
 
 LEVELS = ["int1", "int2", "int3", "int4", "int5", "parlad"]
-ATTEMPTS = [("5n", ""), ("5n", "pivrel=0.1"), ("1n", ""), ("1n", "pivrel=0.1"),
-            ("0.6n", ""), ("0.6n", "pivrel=0.1"), ("0.4n", ""), ("0.4n", "pivrel=0.1")]
+# A changed pivot threshold moves the stop as well as a shorter step does, at
+# no cost in speed, so those attempts come first.
+ATTEMPTS = [("5n", ""), ("5n", "pivrel=0.1"), ("5n", "pivrel=0.01"), ("5n", "pivrel=0.3"),
+            ("2n", ""), ("2n", "pivrel=0.1"), ("1n", ""), ("1n", "pivrel=0.1")]
 STOPPED = "Timestep too small"
 WAVES = {"response": "response.txt", "thd": "thd.txt"}
 

@@ -38,13 +38,37 @@ the level shifters of the trim code.
 
 ## 2 Results
 
-The table below gives the figures of the first cut at typical (tt, 3.3 V,
-27 C) on transistors, each with the run that produced it. Every row of the
-specification is judged by `signoff run signoff/parlad.toml` at tt, ss_cold,
-ss_hot and ff_hot, and rows still unmet are listed with their figures in
-`signoff/pending`.
+The table below gives the figures of the first cut on transistors. Every row
+of the specification is judged by `signoff run signoff/parlad.toml` at tt,
+ss_cold, ss_hot and ff_hot, and rows still unmet are listed with their
+figures in `signoff/pending`.
 
-RESULTS_TABLE
+Every figure below was printed by a bench of `signoff run
+signoff/parlad.toml` in a CI run on a fresh clone, on the schematic with
+estimated wire loads, at tt unless stated. Noise is an estimate from kT/C and
+OTA .noise and is labelled so.
+
+| row | figure | limit | run that made it |
+|---|---|---|---|
+| f0 | 199.94 kHz (ss_cold 199.92, ss_hot 199.92, ff_hot 199.97) | 196 to 204 kHz | bench response, each corner |
+| f0_mc | 199.94 and 200.54 kHz (samples 2 and 3) | 196 to 204 kHz | bench response, tt mismatch samples |
+| main_typ, main | -0.007 dB untrimmed at code 15 (ss_cold -0.046, ss_hot -0.037, ff_hot +0.032) | -1 to 1 dB, -2 to 2 dB | bench response, each corner |
+| gain_trimmed | -0.0001 dB, code 15 picked at 3.3 V and 27 C | -0.3 to 0.3 dB | bench trim, tt |
+| att100, att400 | 31.0 dB, 31.8 dB | at least 28 dB | bench response, tt |
+| thd | -106.1 dB at 1.60 Vpp differential output | at most -60 dB | bench thd, tt, run with `signoff sim` |
+| dr | 67.0 dB at 85 C (estimate: kT/C 167 uV, OTA 191 uV, 120 pF) | at least 68 dB | bench noise, tt at 85 C; unmet, pending |
+| pm_dm, pm_cm, pm_boost | 75.4, 82.1, 67.9 deg (least over five OTAs and both phases) | at least 60 deg | bench stability, tt |
+| startup_1us, startup_1ms | 9.88 uA, 9.88 uA | at least 1 uA | bench startup, tt |
+| power | 7.27 mW | at most 6 mW | bench response, tt; unmet, pending |
+| trim_low, trim_high, trim_step | -2.89 dB, +2.29 dB, 0.226 dB | at most -2, at least 2, at most 0.25 dB | bench trimarray, tt, codes through the level shifters |
+| step_slew (project) | 48.2 ns at ss_cold (INT4) | at most 30 ns | `python3 -m parlad.intstep` by hand at ss_cold; unmet, pending |
+
+A whole-filter transient takes 840 to 1700 s of CPU (printed as `cpu_s` by
+every whole-filter bench), and some are run again after a simulator stop (see
+`doc/failures/filter-timestep-too-small.md`), so a CI run with every corner
+and mismatch sample takes well over an hour on 8 cores. The model, logic and
+flow rows are not built yet and stand in `signoff/pending` with the other
+unmet rows.
 
 ## 3 Use
 

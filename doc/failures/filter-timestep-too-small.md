@@ -1,16 +1,20 @@
 # Whole-filter transient stops with "timestep too small"
 
-The first whole-filter transients at tt stopped a few nanoseconds after a clock
-edge with "Timestep too small ... trouble with node clk": at 1.65 us with a
-truncation tolerance of 20, at 3.53 us with the default one, and at 10.65 us
-with a 200 fF pad on the clock input, `itl4=60`, `abstol=1e-10`, `vntol=1e-5`
-and `rshunt=1e12`. The stop moved with every change of step control, which
-points at Newton failing in the few nanoseconds when every phase line and
-switch moves at once.
+Whole-filter transients stop now and then a few nanoseconds after a clock edge
+with "Timestep too small", most often reported at node clk. For one deck and
+one set of options the stop is repeatable to the picosecond, but any change of
+step control, pivoting or solver moves it, from 0.5 us to 12 us into the run.
+About every second 17 us run met one.
 
-The clock now reaches the filter through 500 ohm and a 200 fF pad, as from an
-on-chip driver, and the transients run under Gear integration with
-`reltol=1e-3` and `itl4=60` and the default absolute tolerances. The same 12 us
-deck then ran through at tt, as did the THD and trim decks. A truncation
-tolerance above the default is not used. Every run that stops still fails its
-rows, so a recurrence shows in CI.
+The cause was searched for and not found. The stop stays, at a nearby time,
+with the clock input behind 500 ohm and a 200 fF pad, with the series
+resistance of cap_cmim shorted, with every rppd replaced by an ideal resistor,
+with KLU in place of the sparse solver, and with `itl4=60`, `abstol=1e-10`,
+`vntol=1e-5` or `rshunt=1e12`. With ideal phase sources in place of the clock
+generator one deck ran through, which points at the moment when every phase
+line and switch moves at once.
+
+The fix for now is in the benches. `parlad/filterbench.py` and the trim bench
+run a stopped deck again with another pivot threshold or a shorter largest
+step, up to eight attempts, and count the CPU time of every attempt. A run
+that stops in every attempt still fails its rows. The retries lengthen CI.
