@@ -44,8 +44,8 @@ the fault gone, and the row says why.
        tail currents back into ``parlad.netlist``.
      - ``make sizing`` prints feedback factor, effective load, slewing charge,
        gm and tail current per OTA and phase. The integrator step bench
-       (``parlad.intstep``, rows step_slew and step_error at ss_cold and
-       ss_hot) run by hand gave a residual error of at most 3.7 ppm at tt
+       (``parlad.intstep``, rows step_slew and step_error at ss_cold) run by
+       hand gave a residual error of at most 3.7 ppm at tt
        and 33.4 ppm at ss_cold, and a longest slewing time of 32.4 ns at tt
        and 48.2 ns at ss_cold (INT4), over the 30 ns budget. The slewing row
        is pending.
@@ -87,7 +87,8 @@ the fault gone, and the row says why.
        (51.2 ns, 15.9 ppm), run by hand. Slewing misses its 30 ns budget
        because the sizing leaves out the jump that the summing node makes
        when the input capacitors close onto it; the step rows run in CI at
-       ss_cold and ss_hot, and the trimmed-gain row at every corner.
+       ss_cold, and the trimmed-gain row at every corner. ss_hot has not
+       been run.
    * - D9
      - A 1.08 V logic one reads as zero in an sg13_hv inverter at 3.0 V.
      - serious

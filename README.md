@@ -51,9 +51,9 @@ OTA .noise and is labelled so.
 | row | figure | limit | run that made it |
 |---|---|---|---|
 | f0 | 199.94 kHz (ss_cold 199.92, ss_hot 199.92, ff_hot 199.97) | 196 to 204 kHz | bench response, each corner |
-| f0_mc | 199.94 and 200.54 kHz (samples 2 and 3) | 196 to 204 kHz | bench response, tt mismatch samples |
+| f0_mc | 199.61, 199.94 and 200.54 kHz (samples 1 to 3) | 196 to 204 kHz | bench response, tt mismatch samples |
 | main_typ, main | -0.007 dB untrimmed at code 15 (ss_cold -0.046, ss_hot -0.037, ff_hot +0.032) | -1 to 1 dB, -2 to 2 dB | bench response, each corner |
-| gain_trimmed | -0.0001 dB, code 15 picked at 3.3 V and 27 C | -0.3 to 0.3 dB | bench trim, tt |
+| gain_trimmed | -0.0001 dB at tt, -0.039 dB at ss_cold, -0.033 dB at ss_hot, code 15 picked at 3.3 V and 27 C | -0.3 to 0.3 dB | bench trim, each corner |
 | att100, att400 | 31.0 dB, 31.8 dB | at least 28 dB | bench response, tt |
 | thd | -106.1 dB at 1.60 Vpp differential output | at most -60 dB | bench thd, tt, run with `signoff sim` |
 | dr | 67.0 dB at 85 C (estimate: kT/C 167 uV, OTA 191 uV, 120 pF) | at least 68 dB | bench noise, tt at 85 C; unmet, pending |
