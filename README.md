@@ -55,7 +55,7 @@ OTA .noise and is labelled so.
 | main_typ, main | -0.007 dB untrimmed at code 15 (ss_cold -0.046, ss_hot -0.037, ff_hot +0.032) | -1 to 1 dB, -2 to 2 dB | bench response, each corner |
 | gain_trimmed | -0.0001 dB at tt, -0.039 dB at ss_cold, -0.033 dB at ss_hot, +0.044 dB at ff_hot, code 15 picked at 3.3 V and 27 C | -0.3 to 0.3 dB | bench trim, each corner |
 | att100, att400 | 31.0 dB, 31.8 dB | at least 28 dB | bench response, tt |
-| thd | -106.1 dB at 1.60 Vpp differential output (ss_hot -101.6, ff_hot -101.7) | at most -60 dB | bench thd, tt with `signoff sim`, the other corners in CI |
+| thd | -101.8 dB at 1.6 Vpp differential output (ss_hot -101.6, ff_hot -101.7) | at most -60 dB | bench thd, each corner |
 | dr | 67.0 dB at 85 C (estimate: kT/C 167 uV, OTA 191 uV, 120 pF) | at least 68 dB | bench noise, tt at 85 C; unmet, pending |
 | pm_dm, pm_cm, pm_boost | 75.4, 82.1, 67.9 deg at tt, least over five OTAs and both phases (ss_cold 74.1, 81.4, 67.7) | at least 60 deg | bench stability, each corner |
 | startup_1us, startup_1ms | 9.88 uA at tt (ss_cold 7.56, ss_hot 9.99, ff_hot 12.9) | at least 1 uA | bench startup, each corner |
