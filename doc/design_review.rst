@@ -87,8 +87,9 @@ the fault gone, and the row says why.
        (51.2 ns, 15.9 ppm), run by hand. Slewing misses its 30 ns budget
        because the sizing leaves out the jump that the summing node makes
        when the input capacitors close onto it; the step rows run in CI at
-       ss_cold, and the trimmed-gain row at every corner. ss_hot has not
-       been run.
+       ss_cold, and the trimmed-gain row at every corner. A CI rehearsal
+       that still ran the step rows at ss_hot gave 32.2 ns and 345 ppm
+       there.
    * - D9
      - A 1.08 V logic one reads as zero in an sg13_hv inverter at 3.0 V.
      - serious
