@@ -30,6 +30,14 @@ CP1EB p1eb 0 2p
 CP2E  p2e  0 2p
 CP2EB p2eb 0 2p
 
+* every internal node of both phases, for the rail excursion
+.save v(xdut.xphi1.start) v(xdut.xphi1.d1) v(xdut.xphi1.d2) v(xdut.xphi1.earlyb) v(xdut.xphi1.early) v(xdut.xphi1.charge)
+.save v(xdut.xphi1.slow) v(xdut.xphi1.delayed) v(xdut.xphi1.lateb) v(xdut.xphi1.late) v(xdut.xphi1.earlyout) v(xdut.xphi1.xnor.mid)
+.save v(xdut.xphi1.xlate.mid) v(xdut.xphi1.xq.mid) v(xdut.xphi1.xqe.mid) v(xdut.xphi1.xbuf.t1) v(xdut.xphi1.xbuf.c1) v(xdut.xphi1.xbuf.c2)
+.save v(xdut.xphi1.xbufe.t1) v(xdut.xphi1.xbufe.c1) v(xdut.xphi1.xbufe.c2) v(xdut.xphi2.start) v(xdut.xphi2.d1) v(xdut.xphi2.d2)
+.save v(xdut.xphi2.earlyb) v(xdut.xphi2.early) v(xdut.xphi2.charge) v(xdut.xphi2.slow) v(xdut.xphi2.delayed) v(xdut.xphi2.lateb)
+.save v(xdut.xphi2.late) v(xdut.xphi2.earlyout) v(xdut.xphi2.xnor.mid) v(xdut.xphi2.xlate.mid) v(xdut.xphi2.xq.mid) v(xdut.xphi2.xqe.mid)
+.save v(xdut.xphi2.xbuf.t1) v(xdut.xphi2.xbuf.c1) v(xdut.xphi2.xbuf.c2) v(xdut.xphi2.xbufe.t1) v(xdut.xphi2.xbufe.c1) v(xdut.xphi2.xbufe.c2)
 .save v(vdd) v(clk) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb) v(p2e) v(p2eb) i(VDD)
 
 .control
@@ -124,6 +132,178 @@ let edge[3] = p1b_tf
 let edge_max_ns = 1e9*vecmax(edge)
 let idd_ua = -1e6*idd_avg
 
+* largest excursion of an internal node beyond either rail, after start-up
+let rail = vector(84)
+meas tran rmax0 max v(xdut.xphi1.start) from=290n
+meas tran rmin0 min v(xdut.xphi1.start) from=290n
+let rail[0] = rmax0 - vsupply
+let rail[1] = -rmin0
+meas tran rmax1 max v(xdut.xphi1.d1) from=290n
+meas tran rmin1 min v(xdut.xphi1.d1) from=290n
+let rail[2] = rmax1 - vsupply
+let rail[3] = -rmin1
+meas tran rmax2 max v(xdut.xphi1.d2) from=290n
+meas tran rmin2 min v(xdut.xphi1.d2) from=290n
+let rail[4] = rmax2 - vsupply
+let rail[5] = -rmin2
+meas tran rmax3 max v(xdut.xphi1.earlyb) from=290n
+meas tran rmin3 min v(xdut.xphi1.earlyb) from=290n
+let rail[6] = rmax3 - vsupply
+let rail[7] = -rmin3
+meas tran rmax4 max v(xdut.xphi1.early) from=290n
+meas tran rmin4 min v(xdut.xphi1.early) from=290n
+let rail[8] = rmax4 - vsupply
+let rail[9] = -rmin4
+meas tran rmax5 max v(xdut.xphi1.charge) from=290n
+meas tran rmin5 min v(xdut.xphi1.charge) from=290n
+let rail[10] = rmax5 - vsupply
+let rail[11] = -rmin5
+meas tran rmax6 max v(xdut.xphi1.slow) from=290n
+meas tran rmin6 min v(xdut.xphi1.slow) from=290n
+let rail[12] = rmax6 - vsupply
+let rail[13] = -rmin6
+meas tran rmax7 max v(xdut.xphi1.delayed) from=290n
+meas tran rmin7 min v(xdut.xphi1.delayed) from=290n
+let rail[14] = rmax7 - vsupply
+let rail[15] = -rmin7
+meas tran rmax8 max v(xdut.xphi1.lateb) from=290n
+meas tran rmin8 min v(xdut.xphi1.lateb) from=290n
+let rail[16] = rmax8 - vsupply
+let rail[17] = -rmin8
+meas tran rmax9 max v(xdut.xphi1.late) from=290n
+meas tran rmin9 min v(xdut.xphi1.late) from=290n
+let rail[18] = rmax9 - vsupply
+let rail[19] = -rmin9
+meas tran rmax10 max v(xdut.xphi1.earlyout) from=290n
+meas tran rmin10 min v(xdut.xphi1.earlyout) from=290n
+let rail[20] = rmax10 - vsupply
+let rail[21] = -rmin10
+meas tran rmax11 max v(xdut.xphi1.xnor.mid) from=290n
+meas tran rmin11 min v(xdut.xphi1.xnor.mid) from=290n
+let rail[22] = rmax11 - vsupply
+let rail[23] = -rmin11
+meas tran rmax12 max v(xdut.xphi1.xlate.mid) from=290n
+meas tran rmin12 min v(xdut.xphi1.xlate.mid) from=290n
+let rail[24] = rmax12 - vsupply
+let rail[25] = -rmin12
+meas tran rmax13 max v(xdut.xphi1.xq.mid) from=290n
+meas tran rmin13 min v(xdut.xphi1.xq.mid) from=290n
+let rail[26] = rmax13 - vsupply
+let rail[27] = -rmin13
+meas tran rmax14 max v(xdut.xphi1.xqe.mid) from=290n
+meas tran rmin14 min v(xdut.xphi1.xqe.mid) from=290n
+let rail[28] = rmax14 - vsupply
+let rail[29] = -rmin14
+meas tran rmax15 max v(xdut.xphi1.xbuf.t1) from=290n
+meas tran rmin15 min v(xdut.xphi1.xbuf.t1) from=290n
+let rail[30] = rmax15 - vsupply
+let rail[31] = -rmin15
+meas tran rmax16 max v(xdut.xphi1.xbuf.c1) from=290n
+meas tran rmin16 min v(xdut.xphi1.xbuf.c1) from=290n
+let rail[32] = rmax16 - vsupply
+let rail[33] = -rmin16
+meas tran rmax17 max v(xdut.xphi1.xbuf.c2) from=290n
+meas tran rmin17 min v(xdut.xphi1.xbuf.c2) from=290n
+let rail[34] = rmax17 - vsupply
+let rail[35] = -rmin17
+meas tran rmax18 max v(xdut.xphi1.xbufe.t1) from=290n
+meas tran rmin18 min v(xdut.xphi1.xbufe.t1) from=290n
+let rail[36] = rmax18 - vsupply
+let rail[37] = -rmin18
+meas tran rmax19 max v(xdut.xphi1.xbufe.c1) from=290n
+meas tran rmin19 min v(xdut.xphi1.xbufe.c1) from=290n
+let rail[38] = rmax19 - vsupply
+let rail[39] = -rmin19
+meas tran rmax20 max v(xdut.xphi1.xbufe.c2) from=290n
+meas tran rmin20 min v(xdut.xphi1.xbufe.c2) from=290n
+let rail[40] = rmax20 - vsupply
+let rail[41] = -rmin20
+meas tran rmax21 max v(xdut.xphi2.start) from=290n
+meas tran rmin21 min v(xdut.xphi2.start) from=290n
+let rail[42] = rmax21 - vsupply
+let rail[43] = -rmin21
+meas tran rmax22 max v(xdut.xphi2.d1) from=290n
+meas tran rmin22 min v(xdut.xphi2.d1) from=290n
+let rail[44] = rmax22 - vsupply
+let rail[45] = -rmin22
+meas tran rmax23 max v(xdut.xphi2.d2) from=290n
+meas tran rmin23 min v(xdut.xphi2.d2) from=290n
+let rail[46] = rmax23 - vsupply
+let rail[47] = -rmin23
+meas tran rmax24 max v(xdut.xphi2.earlyb) from=290n
+meas tran rmin24 min v(xdut.xphi2.earlyb) from=290n
+let rail[48] = rmax24 - vsupply
+let rail[49] = -rmin24
+meas tran rmax25 max v(xdut.xphi2.early) from=290n
+meas tran rmin25 min v(xdut.xphi2.early) from=290n
+let rail[50] = rmax25 - vsupply
+let rail[51] = -rmin25
+meas tran rmax26 max v(xdut.xphi2.charge) from=290n
+meas tran rmin26 min v(xdut.xphi2.charge) from=290n
+let rail[52] = rmax26 - vsupply
+let rail[53] = -rmin26
+meas tran rmax27 max v(xdut.xphi2.slow) from=290n
+meas tran rmin27 min v(xdut.xphi2.slow) from=290n
+let rail[54] = rmax27 - vsupply
+let rail[55] = -rmin27
+meas tran rmax28 max v(xdut.xphi2.delayed) from=290n
+meas tran rmin28 min v(xdut.xphi2.delayed) from=290n
+let rail[56] = rmax28 - vsupply
+let rail[57] = -rmin28
+meas tran rmax29 max v(xdut.xphi2.lateb) from=290n
+meas tran rmin29 min v(xdut.xphi2.lateb) from=290n
+let rail[58] = rmax29 - vsupply
+let rail[59] = -rmin29
+meas tran rmax30 max v(xdut.xphi2.late) from=290n
+meas tran rmin30 min v(xdut.xphi2.late) from=290n
+let rail[60] = rmax30 - vsupply
+let rail[61] = -rmin30
+meas tran rmax31 max v(xdut.xphi2.earlyout) from=290n
+meas tran rmin31 min v(xdut.xphi2.earlyout) from=290n
+let rail[62] = rmax31 - vsupply
+let rail[63] = -rmin31
+meas tran rmax32 max v(xdut.xphi2.xnor.mid) from=290n
+meas tran rmin32 min v(xdut.xphi2.xnor.mid) from=290n
+let rail[64] = rmax32 - vsupply
+let rail[65] = -rmin32
+meas tran rmax33 max v(xdut.xphi2.xlate.mid) from=290n
+meas tran rmin33 min v(xdut.xphi2.xlate.mid) from=290n
+let rail[66] = rmax33 - vsupply
+let rail[67] = -rmin33
+meas tran rmax34 max v(xdut.xphi2.xq.mid) from=290n
+meas tran rmin34 min v(xdut.xphi2.xq.mid) from=290n
+let rail[68] = rmax34 - vsupply
+let rail[69] = -rmin34
+meas tran rmax35 max v(xdut.xphi2.xqe.mid) from=290n
+meas tran rmin35 min v(xdut.xphi2.xqe.mid) from=290n
+let rail[70] = rmax35 - vsupply
+let rail[71] = -rmin35
+meas tran rmax36 max v(xdut.xphi2.xbuf.t1) from=290n
+meas tran rmin36 min v(xdut.xphi2.xbuf.t1) from=290n
+let rail[72] = rmax36 - vsupply
+let rail[73] = -rmin36
+meas tran rmax37 max v(xdut.xphi2.xbuf.c1) from=290n
+meas tran rmin37 min v(xdut.xphi2.xbuf.c1) from=290n
+let rail[74] = rmax37 - vsupply
+let rail[75] = -rmin37
+meas tran rmax38 max v(xdut.xphi2.xbuf.c2) from=290n
+meas tran rmin38 min v(xdut.xphi2.xbuf.c2) from=290n
+let rail[76] = rmax38 - vsupply
+let rail[77] = -rmin38
+meas tran rmax39 max v(xdut.xphi2.xbufe.t1) from=290n
+meas tran rmin39 min v(xdut.xphi2.xbufe.t1) from=290n
+let rail[78] = rmax39 - vsupply
+let rail[79] = -rmin39
+meas tran rmax40 max v(xdut.xphi2.xbufe.c1) from=290n
+meas tran rmin40 min v(xdut.xphi2.xbufe.c1) from=290n
+let rail[80] = rmax40 - vsupply
+let rail[81] = -rmin40
+meas tran rmax41 max v(xdut.xphi2.xbufe.c2) from=290n
+meas tran rmin41 min v(xdut.xphi2.xbufe.c2) from=290n
+let rail[82] = rmax41 - vsupply
+let rail[83] = -rmin41
+let rail_mv = 1000*vecmax(rail)
+
 echo "gap_min_ns = $&gap_min_ns"
 echo "gap_early_min_ns = $&gap_early_min_ns"
 echo "early_lead_min_ns = $&early_lead_min_ns"
@@ -133,5 +313,6 @@ echo "skew_max_ns = $&skew_max_ns"
 echo "window_min_ns = $&window_min_ns"
 echo "edge_max_ns = $&edge_max_ns"
 echo "idd_ua = $&idd_ua"
+echo "rail_mv = $&rail_mv"
 .endc
 .end

@@ -8,40 +8,40 @@
 .subckt int5 vxp vxn vop von outp outn vcm vbias ibias p1 p1b p2 p2b p1e p1eb p2e p2eb vdd vss
 
 * ---------------- amplifier and common-mode loop
-XOTA   sump sumn outp outn cmfb ibias vdd vss ota itail=260u
-XCMFB  outp outn cmfb vcm vbias p1 p1b p2 p2b vdd vss cmfb cs=400f cr=100f
+XOTA   sump sumn outp outn cmfb ibias vdd vss ota itail=260u   $ parlad.sizing: worst phase's slewing and settling, rounded up to 10 uA
+XCMFB  outp outn cmfb vcm vbias p1 p1b p2 p2b vdd vss cmfb cs=400f cr=100f   $ Cs a fraction of the OTA load; Cr = Cs/4 refreshes it in a few periods
 
 * ---------------- feedback
-XCFP   outp sumn cap_cmim w=74.11u l=74.11u   $ 165 units
-XCFN   outn sump cap_cmim w=74.11u l=74.11u
+XCFP   outp sumn cap_cmim w=74.11u l=74.11u   $ 165 units: the integrating capacitor after swing scaling
+XCFN   outn sump cap_cmim w=74.11u l=74.11u   $ matched to XCFP
 
 * ---------------- branch 1: vx delayed +
 XS1PA  vxp l1p p1 p1b vdd vss tgate wn=6.50u wp=13.00u   $ R_on C <= 2 ns at ss_hot
-XS1PB  vcm l1p p2 p2b vdd vss tgate wn=6.50u wp=13.00u
-XC1P   l1p rdelp cap_cmim w=41.98u l=41.98u   $ 53 units
+XS1PB  vcm l1p p2 p2b vdd vss tgate wn=6.50u wp=13.00u   $ same capacitor, same R_on C
+XC1P   l1p rdelp cap_cmim w=41.98u l=41.98u   $ 53 units: the branch's coefficient after scaling and rounding
 XS1NA  vxn l1n p1 p1b vdd vss tgate wn=6.50u wp=13.00u   $ R_on C <= 2 ns at ss_hot
-XS1NB  vcm l1n p2 p2b vdd vss tgate wn=6.50u wp=13.00u
-XC1N   l1n rdeln cap_cmim w=41.98u l=41.98u   $ 53 units
+XS1NB  vcm l1n p2 p2b vdd vss tgate wn=6.50u wp=13.00u   $ same capacitor, same R_on C
+XC1N   l1n rdeln cap_cmim w=41.98u l=41.98u   $ 53 units: the branch's coefficient after scaling and rounding
 
 * ---------------- branch 2: vo delayed -, crossed
 XS2PA  von l2p p1 p1b vdd vss tgate wn=1.50u wp=3.00u   $ R_on C <= 2 ns at ss_hot
-XS2PB  vcm l2p p2 p2b vdd vss tgate wn=1.50u wp=3.00u
-XC2P   l2p rdelp cap_cmim w=17.27u l=17.27u   $ 9 units
+XS2PB  vcm l2p p2 p2b vdd vss tgate wn=1.50u wp=3.00u   $ same capacitor, same R_on C
+XC2P   l2p rdelp cap_cmim w=17.27u l=17.27u   $ 9 units: the branch's coefficient after scaling and rounding
 XS2NA  vop l2n p1 p1b vdd vss tgate wn=1.50u wp=3.00u   $ R_on C <= 2 ns at ss_hot
-XS2NB  vcm l2n p2 p2b vdd vss tgate wn=1.50u wp=3.00u
-XC2N   l2n rdeln cap_cmim w=17.27u l=17.27u   $ 9 units
+XS2NB  vcm l2n p2 p2b vdd vss tgate wn=1.50u wp=3.00u   $ same capacitor, same R_on C
+XC2N   l2n rdeln cap_cmim w=17.27u l=17.27u   $ 9 units: the branch's coefficient after scaling and rounding
 
 * ---------------- right plates, delayed group, 3.10 pF a side
 * The early phases open these first, so the late switches inject no
 * signal-dependent charge onto the sampling capacitors.
-XRDELPS rdelp sumn p2e p2eb vdd vss tgate wn=7.50u wp=15.00u
-XRDELPV rdelp vcm p1e p1eb vdd vss tgate wn=7.50u wp=15.00u
-XRDELNS rdeln sump p2e p2eb vdd vss tgate wn=7.50u wp=15.00u
-XRDELNV rdeln vcm p1e p1eb vdd vss tgate wn=7.50u wp=15.00u
+XRDELPS rdelp sumn p2e p2eb vdd vss tgate wn=7.50u wp=15.00u   $ R_on C <= 2 ns at ss_hot on the group's capacitance
+XRDELPV rdelp vcm p1e p1eb vdd vss tgate wn=7.50u wp=15.00u   $ as the summing-node switch
+XRDELNS rdeln sump p2e p2eb vdd vss tgate wn=7.50u wp=15.00u   $ R_on C <= 2 ns at ss_hot on the group's capacitance
+XRDELNV rdeln vcm p1e p1eb vdd vss tgate wn=7.50u wp=15.00u   $ as the summing-node switch
 
 * ---------------- estimated wire loads
-XWSP   sump vss cparasitic c=20f
-XWSN   sumn vss cparasitic c=20f
-XWOP   outp vss cparasitic c=50f
-XWON   outn vss cparasitic c=50f
+XWSP   sump vss cparasitic c=20f   $ estimate: about 200 um of Metal2 plus the switch junctions
+XWSN   sumn vss cparasitic c=20f   $ as XWSP
+XWOP   outp vss cparasitic c=50f   $ estimate: the run to the next integrators and the CMFB
+XWON   outn vss cparasitic c=50f   $ as XWOP
 .ends int5

@@ -94,13 +94,15 @@ def integrator_text(integ, entry, unit, trim_unit):
 
     cs, cr = CMFB_CAPS[integ.name]
     w.title("amplifier and common-mode loop")
-    w.add(f"XOTA   sump sumn outp outn cmfb ibias vdd vss ota itail={TAIL_CURRENT[integ.name]}")
-    w.add(f"XCMFB  outp outn cmfb vcm vbias p1 p1b p2 p2b vdd vss cmfb cs={cs} cr={cr}")
+    w.add(f"XOTA   sump sumn outp outn cmfb ibias vdd vss ota itail={TAIL_CURRENT[integ.name]}"
+          f"   $ parlad.sizing: worst phase's slewing and settling, rounded up to 10 uA")
+    w.add(f"XCMFB  outp outn cmfb vcm vbias p1 p1b p2 p2b vdd vss cmfb cs={cs} cr={cr}"
+          f"   $ Cs a fraction of the OTA load; Cr = Cs/4 refreshes it in a few periods")
 
     w.title("feedback")
     side = side_um(entry["feedback"] * unit)
-    w.add(f"XCFP   outp sumn cap_cmim w={fmt_um(side)} l={fmt_um(side)}   $ {entry['feedback']} units")
-    w.add(f"XCFN   outn sump cap_cmim w={fmt_um(side)} l={fmt_um(side)}")
+    w.add(f"XCFP   outp sumn cap_cmim w={fmt_um(side)} l={fmt_um(side)}   $ {entry['feedback']} units: the integrating capacitor after swing scaling")
+    w.add(f"XCFN   outn sump cap_cmim w={fmt_um(side)} l={fmt_um(side)}   $ matched to XCFP")
 
     # right-plate groups: direct branches transfer in phi1, delayed ones in phi2
     groups = {"direct": [], "delayed": []}
@@ -121,8 +123,8 @@ def integrator_text(integ, entry, unit, trim_unit):
         if br.kind == "unswitched":
             w.title(f"branch {index}: {label}")
             s = side_um(value)
-            w.add(f"XC{index}P   {feed_p} sumn cap_cmim w={fmt_um(s)} l={fmt_um(s)}   $ {cnt['units']} units")
-            w.add(f"XC{index}N   {feed_n} sump cap_cmim w={fmt_um(s)} l={fmt_um(s)}")
+            w.add(f"XC{index}P   {feed_p} sumn cap_cmim w={fmt_um(s)} l={fmt_um(s)}   $ {cnt['units']} units: the branch's coefficient after scaling and rounding")
+            w.add(f"XC{index}N   {feed_n} sump cap_cmim w={fmt_um(s)} l={fmt_um(s)}   $ matched to XC{index}P")
             continue
 
         group = "direct" if br.kind in ("direct", "damping") else "delayed"
@@ -134,14 +136,15 @@ def integrator_text(integ, entry, unit, trim_unit):
         for half, feed, left, right in (("P", feed_p, left_p, right_p), ("N", feed_n, left_n, right_n)):
             w.add(f"XS{index}{half}A  {feed} {left} p1 p1b vdd vss tgate wn={fmt_um(wn)} wp={fmt_um(2 * wn)}"
                   f"   $ R_on C <= 2 ns at ss_hot")
-            w.add(f"XS{index}{half}B  vcm {left} p2 p2b vdd vss tgate wn={fmt_um(wn)} wp={fmt_um(2 * wn)}")
+            w.add(f"XS{index}{half}B  vcm {left} p2 p2b vdd vss tgate wn={fmt_um(wn)} wp={fmt_um(2 * wn)}"
+                  f"   $ same capacitor, same R_on C")
             if cnt["trim"]:
                 codes = " ".join(f"code{k}" for k in range(dsg.TRIM_BITS))
                 w.add(f"XT{index}{half}   {left} {right} {codes} vcm vdd vss trimcap unit_w={fmt_um(side_um(trim_unit))}"
                       f"   $ {dsg.TRIM_C0} + code LSB")
             else:
                 s = side_um(value)
-                w.add(f"XC{index}{half}   {left} {right} cap_cmim w={fmt_um(s)} l={fmt_um(s)}   $ {cnt['units']} units")
+                w.add(f"XC{index}{half}   {left} {right} cap_cmim w={fmt_um(s)} l={fmt_um(s)}   $ {cnt['units']} units: the branch's coefficient after scaling and rounding")
 
     for group, values in groups.items():
         if not values:
@@ -155,15 +158,15 @@ def integrator_text(integ, entry, unit, trim_unit):
         w.add(f"* signal-dependent charge onto the sampling capacitors.")
         for rnode, sumnode in ((rp, "sumn"), (rn, "sump")):
             w.add(f"XR{group[:3].upper()}{rnode[-1].upper()}S {rnode} {sumnode} {to_sum[0]} {to_sum[1]} vdd vss tgate "
-                  f"wn={fmt_um(wn)} wp={fmt_um(2 * wn)}")
+                  f"wn={fmt_um(wn)} wp={fmt_um(2 * wn)}   $ R_on C <= 2 ns at ss_hot on the group's capacitance")
             w.add(f"XR{group[:3].upper()}{rnode[-1].upper()}V {rnode} vcm {to_vcm[0]} {to_vcm[1]} vdd vss tgate "
-                  f"wn={fmt_um(wn)} wp={fmt_um(2 * wn)}")
+                  f"wn={fmt_um(wn)} wp={fmt_um(2 * wn)}   $ as the summing-node switch")
 
     w.title("estimated wire loads")
-    w.add(f"XWSP   sump vss cparasitic c={WIRE_SUM}")
-    w.add(f"XWSN   sumn vss cparasitic c={WIRE_SUM}")
-    w.add(f"XWOP   outp vss cparasitic c={WIRE_OUT}")
-    w.add(f"XWON   outn vss cparasitic c={WIRE_OUT}")
+    w.add(f"XWSP   sump vss cparasitic c={WIRE_SUM}   $ estimate: about 200 um of Metal2 plus the switch junctions")
+    w.add(f"XWSN   sumn vss cparasitic c={WIRE_SUM}   $ as XWSP")
+    w.add(f"XWOP   outp vss cparasitic c={WIRE_OUT}   $ estimate: the run to the next integrators and the CMFB")
+    w.add(f"XWON   outn vss cparasitic c={WIRE_OUT}   $ as XWOP")
     w.add(f".ends {name}")
     return "\n".join(w.lines) + "\n", ports
 

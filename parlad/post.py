@@ -23,7 +23,7 @@ PERIOD = 1 / RATE
 RESPONSE_START = 3e-6      # bias and common-mode loops are up by then
 RESPONSE_SAMPLES = 56
 THD_START = 6e-6
-THD_SAMPLES = 40           # two periods of 200 kHz
+THD_SAMPLES = 20           # one period of 200 kHz: harmonics to 1.8 MHz are orthogonal over it
 SAMPLE_LEAD = 0.5e-9
 RESPONSE_TONES = [100e3, 125e3, 150e3, 175e3, 200e3, 225e3, 250e3, 275e3, 300e3, 350e3, 400e3]
 

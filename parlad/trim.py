@@ -23,6 +23,8 @@ TONE_AMPLITUDE = 0.1    # V peak a side
 START = 4e-6            # first sample used, after start-up
 WINDOW = 20             # samples, one period of 200 kHz
 LEAD = 10               # samples ahead of the window for deflation
+NOMINAL_CODE = 15
+TRIM_VDD, TRIM_VDDD, TRIM_TEMP = 3.3, 1.2, 27.0   # the trim point of the specification
 
 
 def filter_deck(title, header, netlist, vdd, vddd, code, stop, temp=None, attempt=("5n", "")):
@@ -51,6 +53,15 @@ def filter_deck(title, header, netlist, vdd, vddd, code, stop, temp=None, attemp
     return "\n".join(lines) + "\n"
 
 
+def at_trim_point(header, vdd, vddd):
+    """True when the corner's supplies and temperature are those of the trim point."""
+    found = re.findall(r"(?m)^\.temp\s+(\S+)", header)
+    if len(found) != 1:
+        raise ms.MeasurementError("the corner's header has no single .temp line")
+    return (math.isclose(float(found[0]), TRIM_TEMP) and math.isclose(vdd, TRIM_VDD)
+            and math.isclose(vddd, TRIM_VDDD))
+
+
 def tone_gain_db(folder, vdd):
     time, data = ms.read_columns(Path(folder) / "tone.txt", 3)
     edges = post.phase_edges(time, data[2], vdd / 2, START, WINDOW + LEAD)
@@ -77,18 +88,24 @@ def main():
     stop = START + (WINDOW + LEAD + 2) * post.PERIOD
     try:
         pick_dir, pick_cpu, _ = run(folder, "pick", lambda step: filter_deck(
-            "Parlad trim point: 3.3 V, 27 C, code 15", header, netlist, 3.3, 1.2, 15, stop,
-            temp=27, attempt=step))
+            "Parlad trim point: 3.3 V, 27 C, code 15", header, netlist, TRIM_VDD, TRIM_VDDD,
+            NOMINAL_CODE, stop, temp=TRIM_TEMP, attempt=step))
         pick_db = tone_gain_db(pick_dir, 3.3)
         code = ms.pick_code(pick_db)
-        hold_dir, hold_cpu, _ = run(folder, "hold", lambda step: filter_deck(
-            f"Parlad trimmed at the corner: code {code}", header, netlist, vdd, vddd, code, stop,
-            attempt=step))
-        gain_db = tone_gain_db(hold_dir, vdd)
+        if code == NOMINAL_CODE and at_trim_point(header, vdd, vddd):
+            # The corner is the trim point and the code did not move, so the
+            # hold run would repeat the pick run: its gain is the trimmed gain.
+            gain_db, hold_cpu = pick_db, 0.0
+        else:
+            hold_dir, hold_cpu, _ = run(folder, "hold", lambda step: filter_deck(
+                f"Parlad trimmed at the corner: code {code}", header, netlist, vdd, vddd, code, stop,
+                attempt=step))
+            gain_db = tone_gain_db(hold_dir, vdd)
     except ms.MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    spice.print_figures({"pick_db": pick_db, "code": code, "gain_db": gain_db, "cpu_s": pick_cpu + hold_cpu})
+    spice.print_figures({"pick_db": pick_db, "code": code, "gain_db": gain_db, "cpu_s": pick_cpu + hold_cpu,
+                         "hold_run": 0 if hold_cpu == 0.0 else 1})
     return 0
 
 

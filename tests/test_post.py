@@ -87,7 +87,7 @@ def test_response_garbled_file_fails(tmp_path):
 
 def test_thd_figure_from_file(tmp_path):
     d = dsg.design()
-    stop = 16.3e-6
+    stop = 11.3e-6
     n = int(stop * RATE) + 2
     instants = 119e-9 + np.arange(n) / RATE
     u = 0.8 * np.sin(2 * math.pi * 200e3 * instants)

@@ -1,20 +1,35 @@
 # Whole-filter transient stops with "timestep too small"
 
-Whole-filter transients stop now and then a few nanoseconds after a clock edge
-with "Timestep too small", most often reported at node clk. For one deck and
-one set of options the stop is repeatable to the picosecond, but any change of
-step control, pivoting or solver moves it, from 0.5 us to 12 us into the run.
-About every second 17 us run met one.
+Whole-filter transients stopped now and then a few nanoseconds after a clock
+edge with "Timestep too small", most often reported at node clk. About every
+second 17 us run met one, and the benches ran a stopped deck again with other
+step control, which made a CI run take about two hours.
 
-The cause was searched for and not found. The stop stays, at a nearby time,
-with the clock input behind 500 ohm and a 200 fF pad, with the series
-resistance of cap_cmim shorted, with every rppd replaced by an ideal resistor,
-with KLU in place of the sparse solver, and with `itl4=60`, `abstol=1e-10`,
-`vntol=1e-5` or `rshunt=1e12`. With ideal phase sources in place of the clock
-generator one deck ran through, which points at the moment when every phase
-line and switch moves at once.
+Cause. The stop came back with the clock generator alone: a 40 us run of
+clkgen into 2 pF loads stopped at 15.9 us for one mismatch sample. Every node
+of one run was saved up to its stop. The three non-overlap delay inverters
+were long-channel devices (L = 2.5 um) driving the light gate of the next
+long-channel inverter. A fast edge on their input coupled through their own
+gate-to-drain capacitance onto that light node, which swung from -0.71 V to
+4.04 V at 3.3 V supply, forward-biasing drain junctions by 0.7 V on every
+clock edge. The floating node inside the stack of the early-phase NOR was
+kicked 0.3 V above the supply in the same way. None of the step-control
+changes tried before (pivot threshold, largest step, tolerances, KLU, shunt
+resistance or capacitance, trapezoidal integration) removed the stop; they
+only moved it.
 
-The fix for now is in the benches. `parlad/filterbench.py` and the trim bench
-run a stopped deck again with another pivot threshold or a shorter largest
-step, up to eight attempts, and count the CPU time of every attempt. A run
-that stops in every attempt still fails its rows. The retries lengthen CI.
+Fix. The delay stages are small inverters into 100 fF capacitors, which set
+the delay; every NOR stack node carries 38 fF and the node after the RC lead
+stage 38 fF. The largest excursion of any clock-generator node beyond a rail
+fell from 720 mV to 93 mV at tt (111 mV at ff, bcs, -40 C, 3.6 V), and the
+resistor of the lead stage was shortened from 43 to 33 um to keep the lead
+inside 2 to 4 ns. The clkgen bench prints this excursion as rail_mv and the
+project row clock_rail holds it below 150 mV.
+
+Eight whole-filter runs of 16 to 17 us with the first attempt's options
+(gear, reltol 1e-3, largest step 5 ns), at tt, ss_cold, ss_hot, ff_hot and
+three mismatch samples, ran through without a stop after the fix. With the fix,
+trapezoidal integration or a looser truncation-error tolerance (trtol 20)
+still stopped, at the start-up or after a few microseconds, so the benches
+keep gear integration with the default tolerance. They keep their retry with
+other step control as a safety net and print the number of retries.
