@@ -24,7 +24,7 @@ VTONE sp incm sin(0 0.4 200k)
 ETONE sn incm sp incm -1
 
 .options method=gear reltol=1e-3 itl4=60
-.tran 2n 11.3u 0 5n uic
+.tran 2n 19.3u 0 5n uic
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(xdut.p1e)

@@ -22,8 +22,12 @@ RATE = 4e6
 PERIOD = 1 / RATE
 RESPONSE_START = 3e-6      # bias and common-mode loops are up by then
 RESPONSE_SAMPLES = 56
-THD_START = 6e-6
-THD_SAMPLES = 20           # one period of 200 kHz: harmonics to 1.8 MHz are orthogonal over it
+# The tone builds up with the slowest poles of the band edges (radius 0.975,
+# about 10 us), and the output comes within 6% of its steady amplitude only
+# after 14 us; the distortion is read there, over one period of 200 kHz, over
+# which the harmonics up to 1.8 MHz are orthogonal.
+THD_START = 14e-6
+THD_SAMPLES = 20
 SAMPLE_LEAD = 0.5e-9
 RESPONSE_TONES = [100e3, 125e3, 150e3, 175e3, 200e3, 225e3, 250e3, 275e3, 300e3, 350e3, 400e3]
 
@@ -97,7 +101,9 @@ def thd(folder, vdd, vddd):
     vout = ms.sample(time, data[1], instants)
     a = denominator()
     amplitude = abs(ms.steady_tones(vout, [200e3], RATE, a, THD_SAMPLES)[0])
-    return {"thd_db": ms.thd_steady(vout, 200e3, RATE, a, THD_SAMPLES), "out_vpp": 2 * amplitude}
+    window = vout[-THD_SAMPLES:]
+    return {"thd_db": ms.thd_steady(vout, 200e3, RATE, a, THD_SAMPLES), "out_vpp": 2 * amplitude,
+            "window_vpp": float(np.max(window) - np.min(window))}
 
 
 def main(argv=None):

@@ -20,7 +20,7 @@ from parlad import spice
 
 LEVELS = ["int1", "int2", "int3", "int4", "int5", "parlad"]
 TONE_AMPLITUDE = 0.1    # V peak a side
-START = 4e-6            # first sample used, after start-up
+START = 2.5e-6          # first sample used: the gain read from 2 us on moved by at most 0.01 dB against 4 us
 WINDOW = 20             # samples, one period of 200 kHz
 LEAD = 10               # samples ahead of the window for deflation
 NOMINAL_CODE = 15

@@ -87,7 +87,7 @@ def test_response_garbled_file_fails(tmp_path):
 
 def test_thd_figure_from_file(tmp_path):
     d = dsg.design()
-    stop = 11.3e-6
+    stop = 19.3e-6
     n = int(stop * RATE) + 2
     instants = 119e-9 + np.arange(n) / RATE
     u = 0.8 * np.sin(2 * math.pi * 200e3 * instants)
@@ -98,6 +98,8 @@ def test_thd_figure_from_file(tmp_path):
     figures = post.thd(tmp_path, 3.3, 1.2)
     expected = 20 * math.log10(1e-3 / (figures["out_vpp"] / 2))
     assert figures["thd_db"] == pytest.approx(expected, abs=0.3)
+    # the window lies where the tone has built up to its steady swing
+    assert figures["window_vpp"] == pytest.approx(figures["out_vpp"], rel=0.1)
     assert figures["out_vpp"] == pytest.approx(1.6, rel=0.02)
 
 
