@@ -180,3 +180,36 @@ them.
        corner; 1.9 and 2.8 mV at tt in the CI rehearsal). A 1 ms supply
        ramp of the whole filter is not simulated, because it spans 4000
        clock periods; the reference's 1 ms ramp is, in the startup bench.
+
+4. Found while building
+=======================
+
+Faults found in the first cut itself, each kept as a note in
+``doc/failures/`` with its cause and fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Id
+     - Fault
+     - Fix and the run that shows it
+   * - B1
+     - Whole-filter transients stopped with "timestep too small" about every
+       second run. The long-channel delay inverters of the clock generator
+       coupled fast edges onto light nodes, which swung from -0.71 V to
+       4.04 V at 3.3 V supply, and a NOR stack node rose 0.3 V above the
+       supply.
+     - Delay stages are small inverters into 100 fF, every NOR stack node
+       and the node after the lead stage carry 38 fF. The clock-generator
+       bench prints ``rail_mv`` (project row clock_rail, at most 150 mV at
+       every corner): 93 mV at tt and 107 mV at ff_hot (``signoff sim``
+       by hand), against 720 mV before. Eight whole-filter runs at every
+       corner and three mismatch samples then ran without a stop, and the
+       whole-filter benches print ``retries``.
+   * - B2
+     - The THD bench read the distortion while the tone was still building
+       up, at 0.5 to 1.1 Vpp instead of 1.6 Vpp.
+     - The window starts at 14 us, where the ideal output is within 6% of
+       its steady swing; the bench prints ``window_vpp``, the swing of the
+       window itself, beside the steady ``out_vpp``.

@@ -40,7 +40,7 @@ def filter_deck(title, header, netlist, vdd, vddd, code, stop, temp=None, attemp
               f".include {root}/benches/harness.inc",
               f"VTONE sp incm sin(0 {TONE_AMPLITUDE} 200k)",
               "ETONE sn incm sp incm -1",
-              f".options method=gear reltol=1e-3 itl4=60 {attempt[1]}",
+              f".options method=gear reltol=1e-3 itl4=60 klu {attempt[1]}",
               f".tran 2n {stop * 1e6:.2f}u 0 {attempt[0]} uic",
               ".control",
               "save v(inp) v(inn) v(outp) v(outn) v(xdut.p1e)",
