@@ -78,7 +78,9 @@ RQB    qb 0 1e15
 .control
 let slot = 500n
 let period = 250n
-tran 0.5n 16u
+* Start from rest (uic) so that every level-shifter latch resolves in the
+* transient from a known state and not in a failed operating point.
+tran 0.5n 16u 0 uic
 
 * charge of the period that starts 250 ns into each slot
 let q = vector(32)
