@@ -45,10 +45,11 @@ the fault gone, and the row says why.
      - ``make sizing`` prints feedback factor, effective load, slewing charge,
        gm and tail current per OTA and phase. The integrator step bench
        (``parlad.intstep``, rows step_slew and step_error at ss_cold) run by
-       hand gave a residual error of at most 3.7 ppm at tt
-       and 33.4 ppm at ss_cold, and a longest slewing time of 32.4 ns at tt
-       and 48.2 ns at ss_cold (INT4), over the 30 ns budget. The slewing row
-       is pending.
+       hand with the first clock generator gave a residual error of at most
+       3.7 ppm at tt and 33.4 ppm at ss_cold, and a longest slewing time of
+       32.4 ns at tt and 48.2 ns at ss_cold (INT4), over the 30 ns budget.
+       In the CI rehearsal of commit cc8b6f2 it gave 48.1 ns and 41.7 ppm at
+       ss_cold. The slewing row is pending.
    * - D4
      - A 110 uV kT/C share needs 267 pF.
      - serious
@@ -84,7 +85,8 @@ the fault gone, and the row says why.
        ss_cold. The bias block gives 0.766 of typical there (startup bench).
      - The integrator step bench at ss_cold (48.2 ns, 33.4 ppm) and at the
        crossing of ff transistors with wcs passives, -40 C and 3.0 V
-       (51.2 ns, 15.9 ppm), run by hand. Slewing misses its 30 ns budget
+       (51.2 ns, 15.9 ppm), run by hand with the first clock generator; at
+       ss_cold 48.1 ns and 41.7 ppm in the CI rehearsal of commit cc8b6f2. Slewing misses its 30 ns budget
        because the sizing leaves out the jump that the summing node makes
        when the input capacitors close onto it; the step rows run in CI at
        ss_cold, and the trimmed-gain row at every corner. A CI rehearsal
@@ -102,12 +104,17 @@ the fault gone, and the row says why.
      - serious
      - A 3.2 us whole-filter transient at tt took 151 s of CPU, about 47 s
        per microsecond, so steady-state records of 90 us did not fit. The
-       records are now 17.3 us (response, ARX fit), 16.3 us (THD) and twice
-       12 us (trim), with the free response removed by deflation instead of
-       waited out. Runs that stop with "timestep too small" are repeated
-       with other step and pivot settings.
-     - Every whole-filter run prints ``cpu_s`` (840 to 1700 s in the CI
-       rehearsal) and ``retries``; ``.ci/run`` prints its wall time.
+       records are 17.3 us (response, ARX fit), 19.3 us (THD, read over one
+       period from 14 us, see B2) and 10.5 us for each trim run, with the
+       free response removed by deflation instead of waited out; the trim
+       bench leaves out its hold run where the corner is the trim point and
+       the code stays 15. The stops with "timestep too small" that made
+       about every second run repeat came from the clock generator (B1).
+       KLU solves the whole-filter decks.
+     - Every whole-filter run prints ``cpu_s`` and ``retries``. In the CI
+       rehearsal of commit cc8b6f2 each whole-filter transient took 816 to
+       1146 s of CPU and each trim bench 582 to 1163 s, no run was retried,
+       and ``.ci/run`` printed a wall time of 2846 s (47 min) on 8 cores.
 
 2. Suspected faults
 ===================
@@ -144,13 +151,14 @@ them.
        output; INT3's phi2 noise reaches no sample.
    * - S6
      - The clock share of 0.1 mA.
-     - The clock-generator bench prints ``idd_ua``: 247 uA at tt into eight
-       2 pF loads, of which about 211 uA is the C V f of the loads. The share
-       does not hold, and the power row carries it.
+     - The clock-generator bench prints ``idd_ua``: 256 uA at tt into eight
+       2 pF loads (``signoff sim`` by hand), of which about 211 uA is the
+       C V f of the loads. The share does not hold, and the power row
+       carries it.
    * - S7
      - The NMOS cascode booster may leave saturation at ss_cold.
      - The stability bench at ss_cold gives a least booster margin of
-       67.7 degrees (CI run), and the OTA keeps 92.4 dB of gain at the ends
+       67.7 degrees (CI rehearsal of commit cc8b6f2), and the OTA keeps 92.4 dB of gain at the ends
        of its swing there (``benches/ota_loop.sp`` run by hand).
 
 3. Second review
@@ -170,14 +178,16 @@ them.
        well past every closed-loop bandwidth, treats the total as sampled
        noise spread over 0 to 2 MHz and applies the noise gain of the
        integrator that the frozen charge enters. OTA noise then comes to
-       191 uV at tt and 85 C, and the dynamic range to 67.0 dB (pending).
+       191 uV at tt and 85 C, and the dynamic range to 67.0 dB there and
+       66.8 dB at ff_hot (CI rehearsal of commit cc8b6f2; pending).
    * - R2
      - The filter can latch at power-up.
      - Every whole-filter bench starts with all capacitors empty, the
        supplies switched on at once and the clock running, and the response
        bench prints the worst OTA input and output common-mode error at the
        end of the run (rows start_cm_out and start_cm_in, 100 mV, at every
-       corner; 1.9 and 2.8 mV at tt in the CI rehearsal). A 1 ms supply
+       corner; 1.9 and 2.8 mV at tt in the CI rehearsal of commit
+       cc8b6f2). A 1 ms supply
        ramp of the whole filter is not simulated, because it spans 4000
        clock periods; the reference's 1 ms ramp is, in the startup bench.
 

@@ -38,37 +38,38 @@ the level shifters of the trim code.
 
 ## 2 Results
 
-The table below gives the figures of the first cut on transistors. Every row
-of the specification is judged by `signoff run signoff/parlad.toml` at tt,
-ss_cold, ss_hot and ff_hot, and rows still unmet are listed with their
-figures in `signoff/pending`.
+Every row of the specification that concerns the transistors is judged by
+`signoff run signoff/parlad.toml` at tt, ss_cold, ss_hot and ff_hot, and the
+rows still unmet are listed with their figures in `signoff/pending`. Every
+figure below was printed by a bench of that command in the CI rehearsal of
+commit cc8b6f2 on a fresh clone (`.ci/run`, verdict SIGNOFF OPEN), on the
+schematic with estimated wire loads, at tt unless stated. Noise is an
+estimate from kT/C and OTA .noise and is labelled so.
 
-Every figure below was printed by a bench of `signoff run
-signoff/parlad.toml` in a CI run on a fresh clone, on the schematic with
-estimated wire loads, at tt unless stated. Noise is an estimate from kT/C and
-OTA .noise and is labelled so.
-
-| row | figure | limit | run that made it |
+| row | figure | limit | bench that made it |
 |---|---|---|---|
-| f0 | 199.94 kHz (ss_cold 199.92, ss_hot 199.92, ff_hot 199.97) | 196 to 204 kHz | bench response, each corner |
-| f0_mc | 199.61, 199.94 and 200.54 kHz (samples 1 to 3) | 196 to 204 kHz | bench response, tt mismatch samples |
-| main_typ, main | -0.007 dB untrimmed at code 15 (ss_cold -0.046, ss_hot -0.037, ff_hot +0.032) | -1 to 1 dB, -2 to 2 dB | bench response, each corner |
-| gain_trimmed | -0.0001 dB at tt, -0.039 dB at ss_cold, -0.033 dB at ss_hot, +0.044 dB at ff_hot, code 15 picked at 3.3 V and 27 C | -0.3 to 0.3 dB | bench trim, each corner |
-| att100, att400 | 31.0 dB, 31.8 dB | at least 28 dB | bench response, tt |
-| thd | -101.8 dB at 1.6 Vpp differential output (ss_hot -101.6, ff_hot -101.7) | at most -60 dB | bench thd, each corner |
-| dr | 67.0 dB at 85 C (estimate: kT/C 167 uV, OTA 191 uV, 120 pF) | at least 68 dB | bench noise, tt at 85 C; unmet, pending |
-| pm_dm, pm_cm, pm_boost | 75.4, 82.1, 67.9 deg at tt, least over five OTAs and both phases (ss_cold 74.1, 81.4, 67.7) | at least 60 deg | bench stability, each corner |
-| startup_1us, startup_1ms | 9.88 uA at tt (ss_cold 7.56, ss_hot 9.99, ff_hot 12.9) | at least 1 uA | bench startup, each corner |
-| power | 7.27 mW | at most 6 mW | bench response, tt; unmet, pending |
-| trim_low, trim_high, trim_step | -2.89 dB, +2.29 dB, 0.226 dB | at most -2, at least 2, at most 0.25 dB | bench trimarray, tt, codes through the level shifters |
-| step_slew (project) | 48.2 ns at ss_cold (INT4) | at most 30 ns | `python3 -m parlad.intstep` by hand at ss_cold; unmet, pending |
+| f0 | 199.95 kHz (ss_cold 199.92, ss_hot 199.92, ff_hot 199.96) | 196 to 204 kHz | response, each corner |
+| f0_mc | 200.41, 200.68 and 198.98 kHz (samples 1 to 3) | 196 to 204 kHz | response, tt mismatch samples |
+| main_typ, main | -0.013 dB untrimmed at code 15 (ss_cold -0.046, ss_hot -0.037, ff_hot +0.035) | -1 to 1 dB, -2 to 2 dB | response, each corner |
+| gain_trimmed | +0.005 dB at tt, -0.041 dB at ss_cold, -0.035 dB at ss_hot, +0.053 dB at ff_hot, code 15 picked at 3.3 V and 27 C | -0.3 to 0.3 dB | trim, each corner |
+| gain_trimmed_mc | +0.009, +0.025 and -0.023 dB, code 15 each | -0.3 to 0.3 dB | trim, tt mismatch samples |
+| att100, att400 | 31.0 dB, 31.8 dB (every corner within 0.03 dB) | at least 28 dB | response, each corner |
+| thd | -94.9 dB with a window swing of 1.65 Vpp differential (ss_cold -84.2, ss_hot -84.2, ff_hot -107.1) | at most -60 dB | thd, each corner |
+| thd_mc | -100.3, -92.3 and -98.1 dB | at most -60 dB | thd, tt mismatch samples |
+| dr | 67.0 dB at 85 C (estimate: kT/C 167 uV, OTA 191 uV, 120 pF); least 66.8 dB at ff_hot | at least 68 dB | noise, each corner at 85 C; unmet, pending |
+| pm_dm, pm_cm, pm_boost | 75.4, 82.1, 67.9 deg, least over five OTAs and both phases (ss_cold 74.1, 81.4, 67.7) | at least 60 deg | stability, each corner |
+| startup_1us, startup_1ms | 9.88 uA (ss_cold 7.56, ss_hot 9.99, ff_hot 12.9) | at least 1 uA | startup, each corner |
+| power | 7.29 mW | at most 6 mW | response, tt; unmet, pending |
+| trim_low, trim_high, trim_step | -2.89 dB, +2.29 dB, 0.226 dB (the same at every corner) | at most -2, at least 2, at most 0.25 dB | trimarray, each corner, codes through the level shifters |
+| clock rows (project) | gap 4.4 ns, lead 2.8 ns, window 116.7 ns, rail excursion 93 mV (over the corners: gap 3.7 to 6.6 ns, lead 2.4 to 3.8 ns, rail 77 to 107 mV) | gap 2 to 8 ns, lead 2 to 4 ns, window at least 105 ns, rail at most 150 mV | clkgen, each corner |
+| start_cm_out, start_cm_in (project) | 1.9 mV, 2.8 mV (at most 4.1 and 4.8 mV at ss_hot) | at most 100 mV | response, each corner |
+| step_slew, step_error (project) | 48.1 ns (INT4), 41.7 ppm at ss_cold | at most 30 ns, at most 2000 ppm | intstep, ss_cold; slewing unmet, pending |
 
-A whole-filter transient takes 840 to 1700 s of CPU (printed as `cpu_s` by
-every whole-filter bench), and some are run again after a simulator stop (see
-`doc/failures/filter-timestep-too-small.md`), so a CI run with every corner
-and mismatch sample takes well over an hour on 8 cores. The model, logic and
-flow rows are not built yet and stand in `signoff/pending` with the other
-unmet rows.
+In that rehearsal each whole-filter transient took 816 to 1146 s of CPU
+(printed as `cpu_s` by every whole-filter bench), no run needed a second
+attempt, and `.ci/run` took 2846 s (47 min) on 8 cores. The model, logic,
+flow and layout rows are not built yet and stand in `signoff/pending` with
+the other unmet rows.
 
 ## 3 Use
 

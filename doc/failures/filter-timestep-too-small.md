@@ -26,10 +26,12 @@ resistor of the lead stage was shortened from 43 to 33 um to keep the lead
 inside 2 to 4 ns. The clkgen bench prints this excursion as rail_mv and the
 project row clock_rail holds it below 150 mV.
 
-Eight whole-filter runs of 16 to 17 us with the first attempt's options
-(gear, reltol 1e-3, largest step 5 ns), at tt, ss_cold, ss_hot, ff_hot and
-three mismatch samples, ran through without a stop after the fix. With the fix,
-trapezoidal integration or a looser truncation-error tolerance (trtol 20)
-still stopped, at the start-up or after a few microseconds, so the benches
+Eight whole-filter runs of 16 to 17 us with the first attempt's options (gear,
+reltol 1e-3, largest step 5 ns), at tt, ss_cold, ss_hot, ff_hot and three
+mismatch samples, ran through without a stop after the fix. In the CI
+rehearsal of commit cc8b6f2 none of the 21 whole-filter benches (response, thd
+and trim at every corner and mismatch sample) needed a second attempt. With
+the fix, trapezoidal integration or a looser truncation-error tolerance (trtol
+20) still stopped, at the start-up or after a few microseconds, so the benches
 keep gear integration with the default tolerance. They keep their retry with
 other step control as a safety net and print the number of retries.

@@ -1,11 +1,11 @@
 # Integrator OTAs slew past the 30 ns budget
 
-The integrator step bench (`python3 -m parlad.intstep`) steps each integrator's
-inputs for a 0.4 V differential output step in its first transfer. INT1, INT2
-and INT4 slew for longer than the 30 ns budget at the cold corners, and INT4
-already does at tt. The residual settling error stays below 40 ppm everywhere,
-against a limit of 2000 ppm, so every step is still complete when its phase
-ends.
+The integrator step bench (`python3 -m parlad.intstep`) steps each
+integrator's inputs for a 0.4 V differential output step in its first
+transfer. INT1, INT2 and INT4 slew for longer than the 30 ns budget at the
+cold corners, and INT4 already does at tt. The residual settling error stays
+below 40 ppm everywhere, against a limit of 2000 ppm, so every step is still
+complete when its phase ends.
 
 The figures of the three runs are listed below (crossing: mos_ff with res_wcs
 and cap_wcs, 3.0 V, -40 C).
@@ -34,8 +34,10 @@ is above the largest step a period that SWING_PEAK and F_TOP give (0.28 V
 differential). INT4 needs 1.42 V differential on v1 for it, while v1 peaks at
 0.8 V. All inputs step with 1 ns edges, whereas in the filter the unswitched
 inputs follow the OTAs that drive them. INT5 also overshoots its step by up to
-40 % after slewing at the cold corners, and still settles to 4 ppm. The ss_hot
-corner has not been run.
+40 % after slewing at the cold corners, and still settles to 4 ppm. These runs
+were made with the first clock generator; with the present one the CI
+rehearsal of commit cc8b6f2 gave 48.1 ns and 41.7 ppm at ss_cold, and an
+earlier CI rehearsal gave 32.2 ns and 345 ppm at ss_hot.
 
 This revision does not fix it, and the step row stays on the pending list with
 these figures. The fix is to add the jump to the slewing charge in
