@@ -86,7 +86,11 @@ the fault gone, and the row says why.
      - The integrator step bench at ss_cold (48.2 ns, 33.4 ppm) and at the
        crossing of ff transistors with wcs passives, -40 C and 3.0 V
        (51.2 ns, 15.9 ppm), run by hand with the first clock generator; at
-       ss_cold 48.1 ns and 41.7 ppm in the CI rehearsal of commit cc8b6f2. Slewing misses its 30 ns budget
+       ss_cold 48.1 ns and 41.7 ppm in the CI rehearsal of commit cc8b6f2.
+       With the present clock generator the crossing, run by hand on that
+       commit, gave 51.2 ns and 16.7 ppm (INT4); its INT1 and INT5 runs
+       stopped once with "timestep too small" at a node of the bias core
+       and ran through on their second attempt. Slewing misses its 30 ns budget
        because the sizing leaves out the jump that the summing node makes
        when the input capacitors close onto it; the step rows run in CI at
        ss_cold, and the trimmed-gain row at every corner. A CI rehearsal

@@ -37,7 +37,11 @@ inputs follow the OTAs that drive them. INT5 also overshoots its step by up to
 40 % after slewing at the cold corners, and still settles to 4 ppm. These runs
 were made with the first clock generator; with the present one the CI
 rehearsal of commit cc8b6f2 gave 48.1 ns and 41.7 ppm at ss_cold, and an
-earlier CI rehearsal gave 32.2 ns and 345 ppm at ss_hot.
+earlier CI rehearsal gave 32.2 ns and 345 ppm at ss_hot. The crossing, run
+by hand on commit cc8b6f2, gave 32.7, 42.6, 15.8, 51.2 and 16.2 ns of slewing
+and 11.4, 15.4, 12.0, 16.7 and 1.1 ppm for INT1 to INT5; the runs of INT1 and
+INT5 stopped once with "timestep too small" at a node of the bias core and
+completed on their second attempt.
 
 This revision does not fix it, and the step row stays on the pending list with
 these figures. The fix is to add the jump to the slewing charge in
