@@ -11,6 +11,7 @@ step control or pivoting. Such a run is repeated with the next entry of
 ATTEMPTS (largest step and pivot threshold), and its figures come from the
 first run that completes. Every attempt's CPU time is counted.
 """
+import math
 import os
 import re
 import sys
@@ -28,6 +29,36 @@ ATTEMPTS = [("5n", ""), ("5n", "pivrel=0.1"), ("5n", "pivrel=0.01"), ("5n", "piv
 STOPPED = "Timestep too small"
 WAVES = {"response": "response.txt", "thd": "thd.txt"}
 
+# Figures that each deck prints itself as 'name = value'
+DECK_FIGURES = {
+    "response": ["cm_out_mv", "cm_in_start_mv", "cm_in_mv", "vcm_shift_mv", "vcm_ripple_mv", "vcmi_v"],
+    "thd":      ["cm_in_start_mv", "cm_in_mv"],
+}
+SUPPLIES = ("vdd", "vddd")
+
+
+def strip_supplies(line):
+    """A .param line without its vdd and vddd, or None when nothing is left."""
+    if not re.match(r"^\.param\b", line, re.I):
+        return line
+    kept = [item for item in re.findall(r"\w+\s*=\s*\S+", line[len(".param"):])
+            if item.split("=")[0].strip().lower() not in SUPPLIES]
+    return ".param " + " ".join(kept) if kept else None
+
+
+def supplies(text):
+    """The value that the last .param of vdd and of vddd gives in a deck."""
+    found = {}
+    for line in text.splitlines():
+        if re.match(r"^\.param\b", line, re.I):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+                if name.lower() in SUPPLIES:
+                    try:
+                        found[name.lower()] = float(value)
+                    except ValueError:
+                        raise ms.MeasurementError(f"{name} is set to {value}, which is not a number")
+    return found
+
 
 def deck(name, header, netlist, attempt, root=None):
     """The bench deck with the corner's models and cells, and the attempt's step control."""
@@ -42,6 +73,12 @@ def deck(name, header, netlist, attempt, root=None):
             if path.parts[0] == "circuits" and path.stem not in LEVELS:
                 continue
             line = f".include {root / path}"
+
+        # The bench's own supplies would override the corner's header.
+        line = strip_supplies(line)
+        if line is None:
+            continue
+
         if options and re.match(r"^\.options\b", line, re.I):
             line = f"{line} {options}"
         m = re.match(r"^\.tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", line, re.I)
@@ -49,6 +86,14 @@ def deck(name, header, netlist, attempt, root=None):
             line = f".tran {m.group(1)} {m.group(2)} {m.group(3)} {max_step}{m.group(5)}"
         out.append(line)
     return "\n".join(out) + "\n"
+
+
+def deck_figures(name, log):
+    """Every figure of DECK_FIGURES that the deck printed; a missing one fails."""
+    try:
+        return {key: spice.figure(log, key) for key in DECK_FIGURES[name]}
+    except spice.SimulationError as error:
+        raise ms.MeasurementError(str(error))
 
 
 def run_with_retries(folder, make_deck, expect):
@@ -83,13 +128,13 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
     try:
+        given = supplies(deck(name, header, netlist, ATTEMPTS[0])).get("vdd")
+        if given is None or not math.isclose(given, vdd, rel_tol=1e-6):
+            raise ms.MeasurementError(f"the deck sets vdd to {given} V, the corner's supply is {vdd} V")
         path, cpu, retries = run_with_retries(folder, lambda step: deck(name, header, netlist, step),
                                               WAVES[name])
         figures = {"response": post.response, "thd": post.thd}[name](path, vdd, vddd)
-        if name == "response":
-            log = (path / "run.log").read_text()
-            for key in ("cm_out_mv", "cm_in_mv"):
-                figures[key] = spice.figure(log, key)
+        figures.update(deck_figures(name, (path / "run.log").read_text()))
     except (ms.MeasurementError, spice.SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

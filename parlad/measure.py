@@ -54,10 +54,6 @@ def sample(time, values, instants):
     return np.interp(instants, time, values)
 
 
-def clock_instants(start, period, count, offset):
-    return start + offset + period * np.arange(count)
-
-
 # ---------------------------------------------------------------- tones
 def tone(samples, f, rate):
     """Complex amplitude (peak) of a tone at f in uniformly sampled data.
@@ -71,47 +67,6 @@ def tone(samples, f, rate):
         raise MeasurementError(f"{f} Hz is not coherent with {n} samples at {rate} Hz")
     phase = np.exp(-2j * math.pi * f * np.arange(n) / rate)
     return 2.0 * np.dot(samples, phase) / n
-
-
-def tone_gains(inputs, outputs, freqs, rate):
-    """Complex output over input gain of each tone."""
-    gains = []
-    for f in freqs:
-        x = tone(inputs, f, rate)
-        if abs(x) < 1e-9:
-            raise MeasurementError(f"no input tone at {f} Hz")
-        gains.append(tone(outputs, f, rate) / x)
-    return np.array(gains)
-
-
-def thd(samples, f, rate, harmonics=None):
-    """THD in dB of a coherent tone, Hann window, harmonics up to rate / 2."""
-    samples = np.asarray(samples, dtype=float)
-    n = len(samples)
-    cycles = f * n / rate
-    if abs(cycles - round(cycles)) > 1e-6:
-        raise MeasurementError(f"{f} Hz is not coherent with {n} samples")
-    cycles = int(round(cycles))
-    window = np.hanning(n + 1)[:n]
-    spectrum = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
-    top = len(spectrum) - 1
-
-    def power(k):
-        return spectrum[max(k - 1, 0):min(k + 2, top + 1)].sum()
-
-    fundamental = power(cycles)
-    if fundamental <= 0:
-        raise MeasurementError("no fundamental")
-    count = harmonics or (top // cycles)
-    distortion = 0.0
-    for h in range(2, count + 1):
-        k = h * cycles
-        if k + 1 > top:
-            break
-        distortion += power(k)
-    if distortion <= 0:
-        raise MeasurementError("no harmonic bins inside the band")
-    return 10 * math.log10(distortion / fundamental)
 
 
 # ---------------------------------------------------------------- steady state from a short record
@@ -148,6 +103,31 @@ def steady_tones(samples, freqs, rate, denominator, length):
     return np.array(out)
 
 
+def tone_denominator(samples, freqs, rate, order=5):
+    """A(q^-1) of the free response, fitted from the record itself.
+
+    A applied to a steady tone leaves a tone of the same frequency, so
+    y(n) + sum a_k y(n-k) = sum (alpha cos(wn) + beta sin(wn)) + c over the
+    given tones is solved by least squares over the whole record. Tones left
+    out of freqs stay in the residual and bias A.
+    """
+    y = np.asarray(samples, dtype=float)
+    rows = len(y) - order
+    unknowns = order + 2 * len(freqs) + 1
+    if rows < 2 * unknowns:
+        raise MeasurementError(f"{rows} samples are too few for an order {order} fit of {len(freqs)} tones")
+    columns = [-y[order - k:len(y) - k] for k in range(1, order + 1)]
+    for f in freqs:
+        angle = 2 * math.pi * f / rate * np.arange(rows)
+        columns += [np.cos(angle), np.sin(angle)]
+    columns.append(np.ones(rows))
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), y[order:], rcond=None)
+    a = np.concatenate([[1.0], solution[:order]])
+    if not np.all(np.isfinite(a)):
+        raise MeasurementError("the fitted free response is not finite")
+    return a
+
+
 def thd_steady(samples, f, rate, denominator, length):
     """THD in dB of the steady part of a record, harmonics up to rate / 2."""
     count = int((rate / 2) // f)
@@ -161,37 +141,12 @@ def thd_steady(samples, f, rate, denominator, length):
 
 
 # ---------------------------------------------------------------- response fit
-def fit_response(freqs, gains, rate, order=4, passes=8):
-    """Fit H(z) = B(z) / A(z), A monic of the given order, to complex tone gains.
+def arx_fit(inputs, outputs, order=5, skip=0, drift=0):
+    """Least-squares ARX model y(n) + sum a_k y(n-k) = sum b_k u(n-k) + p(n).
 
-    Sanathanan-Koerner iterations of the linearised least squares.
-    """
-    freqs = np.asarray(freqs, dtype=float)
-    gains = np.asarray(gains, dtype=complex)
-    if len(freqs) * 2 < 2 * order + 1:
-        raise MeasurementError("too few tones for the fit")
-    zinv = np.exp(-2j * math.pi * freqs / rate)
-    powers = np.array([zinv ** k for k in range(order + 1)]).T
-    weight = np.ones(len(freqs))
-    for _ in range(passes):
-        # unknowns: b0..b_order, a1..a_order
-        left = np.hstack([powers, -gains[:, None] * powers[:, 1:]]) * weight[:, None]
-        right = gains * weight
-        matrix = np.vstack([left.real, left.imag])
-        vector = np.concatenate([right.real, right.imag])
-        solution, *_ = np.linalg.lstsq(matrix, vector, rcond=None)
-        b = solution[:order + 1]
-        a = np.concatenate([[1.0], solution[order + 1:]])
-        denominator = powers @ a
-        weight = 1.0 / np.maximum(np.abs(denominator), 1e-12)
-    return b, a
-
-
-def arx_fit(inputs, outputs, order=5, skip=0):
-    """Least-squares ARX model y(n) + sum a_k y(n-k) = sum b_k u(n-k) + offset.
-
-    A linear sampled-data system is identified from any record that excites it,
-    starting transient included, so the record need not reach steady state.
+    p is a polynomial in n of degree drift (a constant for drift=0), which
+    takes up slow modes that the input does not excite. The record need not
+    reach steady state, because the free response is part of the model.
     """
     u = np.asarray(inputs, dtype=float)
     y = np.asarray(outputs, dtype=float)
@@ -199,11 +154,13 @@ def arx_fit(inputs, outputs, order=5, skip=0):
         raise MeasurementError("input and output records differ in length")
     first = skip + order
     rows = len(y) - first
-    if rows < 4 * (2 * order + 2):
+    unknowns = 2 * order + 2 + drift
+    if rows < 2 * unknowns:
         raise MeasurementError(f"{rows} samples are too few for an order {order} fit")
     columns = [u[first - k:len(u) - k] for k in range(order + 1)]
     columns += [-y[first - k:len(y) - k] for k in range(1, order + 1)]
-    columns.append(np.ones(rows))
+    ramp = np.arange(rows) / rows
+    columns += [ramp ** k for k in range(drift + 1)]
     matrix = np.column_stack(columns)
     solution, *_ = np.linalg.lstsq(matrix, y[first:], rcond=None)
     b = solution[:order + 1]

@@ -43,6 +43,32 @@ echo "onoise_total = $&total"
 """
 
 
+def ktc_square(kt, switched, gains, scale=1.0):
+    """Output variance of kT/C: two phases a half, two halves to the differential output."""
+    for name in switched:
+        if not (switched[name] >= 0 and gains[name] >= 0 and kt > 0):
+            raise ms.MeasurementError(f"{name}: capacitance, noise gain or kT out of range")
+    return sum(2 * kt * switched[name] * scale * gains[name] * 2 for name in switched)
+
+
+def ota_share(sigma, beta, leaving, gain, samplers=(), direct=False, scale=1.0):
+    """Output variance from one OTA's noise sigma frozen at the end of one phase.
+
+    leaving: switched capacitance that leaves the summing node, weighted by
+    beta and the noise gain of its integrator; samplers: (capacitance, noise
+    gain) of every capacitor that samples the OTA's output; direct: the
+    output OTA, whose noise also reaches the output sample itself.
+    """
+    if not (sigma >= 0 and beta > 0 and leaving >= 0 and gain >= 0):
+        raise ms.MeasurementError("OTA noise, feedback factor, capacitance or noise gain out of range")
+    share = (leaving * scale * beta * sigma) ** 2 * gain
+    for value, target_gain in samplers:
+        share += (value * scale * sigma) ** 2 * target_gain
+    if direct:
+        share += sigma ** 2
+    return share
+
+
 def switched_capacitance(circuits="circuits"):
     """Switched capacitance a half of each integrator and the total signal capacitance."""
     per, total = {}, 0.0
@@ -101,8 +127,7 @@ def main():
     gains = dsg.noise_gains(integrators)
     switched, total_cap = switched_capacitance()
 
-    # kT/C: two phases a half, two halves to the differential output
-    ktc_sq = sum(2 * kt * switched[n] * scale * gains[n] * 2 for n in switched)
+    ktc_sq = ktc_square(kt, switched, gains, scale)
 
     ota_sq = 0.0
     sampling, leave = samplers(), leaving()
@@ -112,12 +137,10 @@ def main():
             log = loops.run_deck(folder, f"{name.lower()}_{phase}", deck)
             sigma = loops.figure(log, "onoise_total")
             beta = net["cf"] / (net["cf"] + net["cin"] + sizing.OTA_INPUT_CAP)
-            share = (leave[(name, phase)] * scale * beta * sigma) ** 2 * gains[name]
-            if phase == "p1":
-                for target, value in sampling[name]:
-                    share += (value * scale * sigma) ** 2 * gains[target]
-                if name == "INT3":
-                    share += sigma ** 2
+            first = phase == "p1"
+            share = ota_share(sigma, beta, leave[(name, phase)], gains[name],
+                              [(value, gains[target]) for target, value in sampling[name]] if first else (),
+                              direct=first and name == "INT3", scale=scale)
             ota_sq += share
             print(f"{name.lower()}_{phase}_out_uv = {sigma * 1e6:.4g}")
             print(f"{name.lower()}_{phase}_share_uv = {math.sqrt(share) * 1e6:.4g}")

@@ -28,7 +28,17 @@ RESPONSE_SAMPLES = 56
 # which the harmonics up to 1.8 MHz are orthogonal.
 THD_START = 14e-6
 THD_SAMPLES = 20
+# The free response is fitted with the fundamental and the lowest harmonics
+# in the model, since a harmonic left in the residual biases the poles.
+THD_FIT_HARMONICS = 3
 SAMPLE_LEAD = 0.5e-9
+SUPPLY_TOLERANCE = 0.02    # clock high level against the corner's VDD
+# The response is fitted with one mode more than the filter's five and a
+# quadratic drift, which take up the slow settling of bias and common mode.
+# The second estimate adds one mode more again.
+FIT_ORDER = 6
+FIT_DRIFT = 2
+CHECK_ORDER = 7
 RESPONSE_TONES = [100e3, 125e3, 150e3, 175e3, 200e3, 225e3, 250e3, 275e3, 300e3, 350e3, 400e3]
 
 
@@ -52,14 +62,27 @@ def phase_edges(time, clock, level, start, count):
     return edges
 
 
-def denominator():
-    """A(z^-1) of the designed filter, whose free response deflation removes."""
-    from parlad import design as dsg
-    return np.real(np.poly(dsg.poles(dsg.design().integrators)))
+def clock_high(clock):
+    """High level of a phase signal: the median of the samples above its mid-swing."""
+    clock = np.asarray(clock, dtype=float)
+    middle = (clock.max() + clock.min()) / 2
+    high = clock[clock > middle]
+    if len(high) == 0 or clock.max() - clock.min() < 0.1:
+        raise ms.MeasurementError("the phase signal does not switch")
+    return float(np.median(high))
+
+
+def check_supply(time, clock, vdd, start):
+    """Fail when the clock in the record does not run at the corner's supply."""
+    level = clock_high(clock[time >= start])
+    if abs(level - vdd) > SUPPLY_TOLERANCE * vdd:
+        raise ms.MeasurementError(f"p1e is high at {level:.3f} V, the corner's supply is {vdd:.3f} V")
+    return level
 
 
 def sampled(path, columns, vdd, start, count):
     time, data = ms.read_columns(path, columns)
+    check_supply(time, data[2], vdd, start)
     edges = phase_edges(time, data[2], vdd / 2, start, count)
     instants = edges - SAMPLE_LEAD
     return time, data, instants
@@ -77,10 +100,13 @@ def response(folder, vdd, vddd):
     time, data, instants = sampled(Path(folder) / "response.txt", 5, vdd, RESPONSE_START, RESPONSE_SAMPLES)
     vin = ms.sample(time, data[0], instants)
     vout = ms.sample(time, data[1], instants)
-    b, a, fit_error = ms.arx_fit(vin, vout, order=5)
+    b, a, fit_error = ms.arx_fit(vin, vout, order=FIT_ORDER, drift=FIT_DRIFT)
     f0, low, high = ms.band_centre(b, a, RATE)
     gains = ms.evaluate(b, a, [100e3, 200e3, 400e3], RATE)
     db = {f: 20 * math.log10(abs(g)) for f, g in zip([100e3, 200e3, 400e3], gains)}
+    b_check, a_check, _ = ms.arx_fit(vin, vout, order=CHECK_ORDER, drift=FIT_DRIFT)
+    f0_check = ms.band_centre(b_check, a_check, RATE)[0]
+    db_check = 20 * math.log10(abs(ms.evaluate(b_check, a_check, [200e3], RATE)[0]))
     window = (time >= instants[0]) & (time <= instants[-1])
     idd = -np.trapezoid(data[3][window], time[window]) / (time[window][-1] - time[window][0])
     iddd = -np.trapezoid(data[4][window], time[window]) / (time[window][-1] - time[window][0])
@@ -92,6 +118,8 @@ def response(folder, vdd, vddd):
         "att400_db": db[200e3] - db[400e3],
         "power_mw": (vdd * idd + vddd * iddd) * 1e3,
         "fit_residual_pct": 100 * fit_error,
+        "fit_f0_spread_pct": 100 * abs(f0_check / f0 - 1),
+        "fit_gain_spread_db": abs(db_check - db[200e3]),
     }
     return figures
 
@@ -99,7 +127,7 @@ def response(folder, vdd, vddd):
 def thd(folder, vdd, vddd):
     time, data, instants = sampled(Path(folder) / "thd.txt", 3, vdd, THD_START - 10 * PERIOD, THD_SAMPLES + 10)
     vout = ms.sample(time, data[1], instants)
-    a = denominator()
+    a = ms.tone_denominator(vout, [200e3 * h for h in range(1, THD_FIT_HARMONICS + 1)], RATE)
     amplitude = abs(ms.steady_tones(vout, [200e3], RATE, a, THD_SAMPLES)[0])
     window = vout[-THD_SAMPLES:]
     return {"thd_db": ms.thd_steady(vout, 200e3, RATE, a, THD_SAMPLES), "out_vpp": 2 * amplitude,

@@ -63,12 +63,15 @@ def at_trim_point(header, vdd, vddd):
 
 
 def tone_gain_db(folder, vdd):
+    """Gain of the steady 200 kHz tone, with the free response fitted from the record."""
     time, data = ms.read_columns(Path(folder) / "tone.txt", 3)
+    post.check_supply(time, data[2], vdd, START)
     edges = post.phase_edges(time, data[2], vdd / 2, START, WINDOW + LEAD)
     instants = edges - post.SAMPLE_LEAD
     vin = ms.sample(time, data[0], instants)
     vout = ms.sample(time, data[1], instants)
-    out = ms.steady_tones(vout, [200e3], post.RATE, post.denominator(), WINDOW)[0]
+    a = ms.tone_denominator(vout, [200e3], post.RATE)
+    out = ms.steady_tones(vout, [200e3], post.RATE, a, WINDOW)[0]
     return 20 * math.log10(abs(out / ms.tone(vin[-WINDOW:], 200e3, post.RATE)))
 
 

@@ -30,72 +30,14 @@ def test_tone_catches_half_amplitude():
     assert abs(abs(a) - 0.3) > 0.1
 
 
-def test_tone_gain_sign():
+def test_tone_sign():
     x = sine(0.1, 200e3)
-    g = ms.tone_gains(x, -2 * x, [200e3], RATE)[0]
-    assert abs(g - (-2.0)) < 1e-9
+    assert abs(ms.tone(-2 * x, 200e3, RATE) / ms.tone(x, 200e3, RATE) - (-2.0)) < 1e-9
 
 
 def test_tone_rejects_incoherent_frequency():
     with pytest.raises(ms.MeasurementError):
         ms.tone(sine(0.1, 201e3), 201e3, RATE)
-
-
-def test_tone_gains_rejects_missing_input():
-    with pytest.raises(ms.MeasurementError):
-        ms.tone_gains(np.zeros(160), sine(0.1, 200e3), [200e3], RATE)
-
-
-# ---------------------------------------------------------------- THD
-def test_thd_known_harmonics():
-    x = sine(1.0, 200e3) + sine(10 ** (-50 / 20), 400e3, 0.3) + sine(10 ** (-55 / 20), 600e3, 1.1)
-    expected = 10 * math.log10(1e-5 + 10 ** -5.5)
-    assert abs(ms.thd(x, 200e3, RATE) - expected) < 0.05
-
-
-def test_thd_catches_doubled_harmonic():
-    base = sine(1.0, 200e3) + sine(1e-3, 400e3)
-    doubled = sine(1.0, 200e3) + sine(2e-3, 400e3)
-    assert ms.thd(doubled, 200e3, RATE) - ms.thd(base, 200e3, RATE) == pytest.approx(6.02, abs=0.05)
-
-
-def test_thd_ignores_offset():
-    x = sine(1.0, 200e3) + sine(1e-3, 600e3) + 0.5
-    assert ms.thd(x, 200e3, RATE) == pytest.approx(-60.0, abs=0.05)
-
-
-# ---------------------------------------------------------------- response fit
-def ideal_tones(freqs, shift=1.0):
-    d = dsg.design()
-    shifted = [f / shift for f in freqs]
-    return dsg.responses(d.integrators, shifted)[:, dsg.NODES.index("vo")]
-
-
-TONES = [100e3, 125e3, 150e3, 175e3, 200e3, 225e3, 250e3, 275e3, 300e3, 350e3, 400e3]
-
-
-def test_fit_recovers_centre():
-    d = dsg.design()
-    b, a = ms.fit_response(TONES, ideal_tones(TONES), RATE)
-    f0, low, high = ms.band_centre(b, a, RATE)
-    assert f0 == pytest.approx(d.rounded["f0_hz"], rel=1e-4)
-    assert high - low == pytest.approx(d.rounded["bandwidth_hz"], rel=1e-3)
-
-
-def test_fit_sees_two_percent_shift():
-    b, a = ms.fit_response(TONES, ideal_tones(TONES, shift=1.02), RATE)
-    f0, _, _ = ms.band_centre(b, a, RATE)
-    d = dsg.design()
-    assert f0 / d.rounded["f0_hz"] == pytest.approx(1.02, rel=2e-3)
-
-
-def test_fit_is_blind_to_gain_but_not_to_sign_of_slope():
-    gains = ideal_tones(TONES)
-    b1, a1 = ms.fit_response(TONES, 2 * gains, RATE)
-    b2, a2 = ms.fit_response(TONES, gains, RATE)
-    assert ms.band_centre(b1, a1, RATE)[0] == pytest.approx(ms.band_centre(b2, a2, RATE)[0], rel=1e-6)
-    peak = np.abs(ms.evaluate(b1, a1, [200e3], RATE))[0]
-    assert peak == pytest.approx(2 * abs(gains[4]), rel=1e-3)
 
 
 # ---------------------------------------------------------------- trim
@@ -146,7 +88,30 @@ def test_worst_either_order(values):
     name, value = ms.worst(values)
     assert value == 55.0 and values[name] == 55.0
     name, value = ms.worst(values, lowest=False)
-    assert value == 72.0
+    assert value == 72.0 and values[name] == 72.0
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 0, 2), (2, 0, 1)])
+def test_worst_margin_and_slewing_in_any_order(order):
+    # least phase margin, largest slewing time, largest settling error
+    margins = [("int1_p1", 61.5), ("int3_p2", 58.0), ("int5_p1", 72.25)]
+    slewing = [("int1", 12.5), ("int2", 31.0), ("int5", 24.0)]
+    errors = [("int1", 40.0), ("int4", -3.0), ("int5", 1800.0)]
+    assert ms.worst(dict(margins[k] for k in order)) == ("int3_p2", 58.0)
+    assert ms.worst(dict(slewing[k] for k in order), lowest=False) == ("int2", 31.0)
+    assert ms.worst(dict(errors[k] for k in order), lowest=False) == ("int5", 1800.0)
+    assert ms.worst(dict(errors[k] for k in order)) == ("int4", -3.0)
+
+
+def test_worst_keeps_sign():
+    assert ms.worst({"a": -2.0, "b": 1.0}) == ("a", -2.0)
+    assert ms.worst({"a": -2.0, "b": 1.0}, lowest=False) == ("b", 1.0)
+
+
+@pytest.mark.parametrize("values", [{}, {"a": float("nan"), "b": 1.0}])
+def test_worst_rejects_empty_or_nan(values):
+    with pytest.raises(ms.MeasurementError):
+        ms.worst(values)
 
 
 def test_worst_rejects_missing():
@@ -176,6 +141,9 @@ def test_sample_outside_record_fails():
 
 
 # ---------------------------------------------------------------- identification from a short record
+TONES = [100e3, 125e3, 150e3, 175e3, 200e3, 225e3, 250e3, 275e3, 300e3, 350e3, 400e3]
+
+
 def multitone(n, rate=RATE):
     t = np.arange(n) / rate
     return sum(0.02 * np.sin(2 * math.pi * f * t + 0.37 * k * k) for k, f in enumerate(TONES))
@@ -207,16 +175,6 @@ def test_arx_sees_doubled_gain():
 def test_arx_rejects_short_record():
     with pytest.raises(ms.MeasurementError):
         ms.arx_fit(np.ones(20), np.ones(20))
-
-
-def test_plain_thd_is_blind_after_a_short_start():
-    # the free response of the filter still lies near -74 dB after 20 us, so
-    # short records go through thd_steady
-    d = dsg.design()
-    n = 160
-    t = np.arange(n) / RATE
-    y = dsg.simulate(d.integrators, 0.8 * np.sin(2 * math.pi * 200e3 * t))[:, dsg.NODES.index("vo")]
-    assert ms.thd(y[80:160], 200e3, RATE) > -80
 
 
 def design_denominator():
@@ -255,3 +213,132 @@ def test_steady_tone_gain_and_sign():
     assert abs(gain - exact) < 1e-3
     inverted = ms.steady_tones(-y, [200e3], RATE, a, 20)[0] / ms.tone(u[-20:], 200e3, RATE)
     assert abs(inverted + exact) < 1e-3
+
+
+# ---------------------------------------------------------------- response fit with slow modes
+def moved(f0_scale=1.0, damping_scale=1.0):
+    """The designed filter with its centre moved by f0_scale and its damping scaled."""
+    import copy
+    d = dsg.design()
+    integrators = copy.deepcopy(d.integrators)
+    for integ in integrators:
+        integ.feedback *= f0_scale
+        for branch in integ.branches:
+            if branch.kind == "damping":
+                branch.value *= damping_scale
+    return integrators
+
+
+def fitted(u, y, order=6):
+    b, a, residual = ms.arx_fit(u, y, order=order, drift=2)
+    f0, _, _ = ms.band_centre(b, a, RATE)
+    gain = 20 * math.log10(abs(ms.evaluate(b, a, [200e3], RATE)[0]))
+    return f0, gain, residual
+
+
+def response_record(integrators, slow=0.0, radius=0.99, count=56):
+    u = multitone(count + 12)
+    y = dsg.simulate(integrators, u)[:, dsg.NODES.index("vo")]
+    y = y + slow * radius ** np.arange(len(y))
+    return u[12:], y[12:]
+
+
+@pytest.mark.parametrize("slow,radius", [(0.02, 0.99), (0.05, 0.97), (0.1, 0.995)])
+def test_fit_holds_centre_with_slow_mode(slow, radius):
+    d = dsg.design()
+    truth = dsg.figures(d.integrators)
+    f0, gain, _ = fitted(*response_record(d.integrators, slow, radius))
+    assert f0 == pytest.approx(truth["f0_hz"], rel=1e-3)
+    assert gain == pytest.approx(truth["gain_db"], abs=0.02)
+
+
+def test_order_five_fit_is_biased_by_slow_mode():
+    # the fit that the response bench used before: 0.07% and 0.1 dB off here
+    d = dsg.design()
+    truth = dsg.figures(d.integrators)
+    u, y = response_record(d.integrators, 0.02, 0.99)
+    b, a, _ = ms.arx_fit(u, y, order=5)
+    gain = 20 * math.log10(abs(ms.evaluate(b, a, [200e3], RATE)[0]))
+    assert abs(gain - truth["gain_db"]) > 0.05
+
+
+@pytest.mark.parametrize("scale", [1.02, 1 / 1.02])
+def test_fit_reports_moved_centre(scale):
+    # feedback capacitors scaled by s move the centre by about 1/s
+    integrators = moved(f0_scale=scale)
+    truth = dsg.figures(integrators)["f0_hz"]
+    assert abs(truth / dsg.design().rounded["f0_hz"] - 1) > 0.015
+    f0, _, _ = fitted(*response_record(integrators, 0.02, 0.99))
+    assert f0 == pytest.approx(truth, rel=1e-3)
+
+
+def test_fit_sees_doubled_and_inverted_gain():
+    d = dsg.design()
+    u, y = response_record(d.integrators, 0.02, 0.99)
+    _, base, _ = fitted(u, y)
+    _, doubled, _ = fitted(u, 2 * y)
+    assert doubled - base == pytest.approx(6.02, abs=0.01)
+    b, a, _ = ms.arx_fit(u, -y, order=6, drift=2)
+    b0, a0, _ = ms.arx_fit(u, y, order=6, drift=2)
+    ratio = ms.evaluate(b, a, [200e3], RATE)[0] / ms.evaluate(b0, a0, [200e3], RATE)[0]
+    assert abs(ratio + 1) < 1e-6
+
+
+# ---------------------------------------------------------------- free response fitted from the record
+def tone_record(integrators, amplitude=0.1, count=30, start=10):
+    n = np.arange(start + count)
+    u = amplitude * np.sin(2 * math.pi * 200e3 * (n + 0.476) / RATE)
+    y = dsg.simulate(integrators, u)[:, dsg.NODES.index("vo")]
+    return u[start:], y[start:]
+
+
+def tone_gain_db(u, y, denominator, window=20):
+    out = ms.steady_tones(y, [200e3], RATE, denominator, window)[0]
+    return 20 * math.log10(abs(out / ms.tone(u[-window:], 200e3, RATE)))
+
+
+def test_fitted_poles_read_moved_filter():
+    # centre 1% low, pole radii moved by up to 1e-3
+    integrators = moved(f0_scale=1.01, damping_scale=0.8)
+    radii = np.sort(np.abs(dsg.poles(integrators)))
+    designed = np.sort(np.abs(dsg.poles(dsg.design().integrators)))
+    assert abs(dsg.figures(integrators)["f0_hz"] / dsg.design().rounded["f0_hz"] - 1) > 0.008
+    assert np.max(np.abs(radii[1:] - designed[1:])) > 5e-4
+    exact = 20 * math.log10(abs(dsg.tone_gain(integrators, 200e3)))
+    u, y = tone_record(integrators)
+    fitted_db = tone_gain_db(u, y, ms.tone_denominator(y, [200e3], RATE))
+    designed_db = tone_gain_db(u, y, design_denominator())
+    assert fitted_db == pytest.approx(exact, abs=0.01)
+    assert abs(designed_db - exact) > 0.02
+
+
+def test_fitted_poles_catch_amplitude_and_sign():
+    integrators = moved(f0_scale=1.01, damping_scale=0.8)
+    u, y = tone_record(integrators)
+    a = ms.tone_denominator(y, [200e3], RATE)
+    base = ms.steady_tones(y, [200e3], RATE, a, 20)[0]
+    doubled = ms.steady_tones(2 * y, [200e3], RATE, ms.tone_denominator(2 * y, [200e3], RATE), 20)[0]
+    inverted = ms.steady_tones(-y, [200e3], RATE, ms.tone_denominator(-y, [200e3], RATE), 20)[0]
+    assert abs(doubled / base - 2) < 1e-6
+    assert abs(inverted / base + 1) < 1e-6
+
+
+def test_fitted_poles_need_enough_samples():
+    with pytest.raises(ms.MeasurementError):
+        ms.tone_denominator(np.ones(12), [200e3], RATE)
+
+
+def test_thd_with_fitted_poles():
+    integrators = moved(f0_scale=1.01, damping_scale=0.8)
+    n = np.arange(70)
+    t = (n + 0.476) / RATE
+    y = dsg.simulate(integrators, 0.8 * np.sin(2 * math.pi * 200e3 * t))[:, dsg.NODES.index("vo")][-30:]
+    harmonics = [200e3, 400e3, 600e3]
+    assert ms.thd_steady(y, 200e3, RATE, ms.tone_denominator(y, harmonics, RATE), 20) < -90
+    t = t[-30:]
+    for scale in (1, 2):
+        distorted = y + scale * (0.8e-3 * np.sin(2 * math.pi * 400e3 * t) + 0.2e-3 * np.sin(2 * math.pi * 600e3 * t + 1))
+        a = ms.tone_denominator(distorted, harmonics, RATE)
+        fundamental = abs(ms.steady_tones(distorted, [200e3], RATE, a, 20)[0])
+        expected = 10 * math.log10(scale ** 2 * (0.8e-3 ** 2 + 0.2e-3 ** 2) / fundamental ** 2)
+        assert ms.thd_steady(distorted, 200e3, RATE, a, 20) == pytest.approx(expected, abs=0.1)

@@ -35,12 +35,12 @@ def held(samples, time):
     return samples[index]
 
 
-def filter_record(stop, tones, gain=1.0):
+def filter_record(stop, tones, gain=1.0, slow=0.0):
     d = dsg.design()
     n = int(stop * RATE) + 2
     instants = 119e-9 + np.arange(n) / RATE
     u = sum(0.04 * np.sin(2 * math.pi * f * instants + 0.3 * k) for k, f in enumerate(tones))
-    y = gain * dsg.simulate(d.integrators, u)[:, dsg.NODES.index("vo")]
+    y = gain * dsg.simulate(d.integrators, u)[:, dsg.NODES.index("vo")] + slow * 0.99 ** np.arange(n)
     time = np.arange(0, stop - 1e-9, STEP) + 0.3e-9
     return time, held(u, time), held(y, time)
 
@@ -69,6 +69,17 @@ def test_response_figures_from_file(tmp_path):
     assert figures["passband_db"] == pytest.approx(d.rounded["gain_db"], abs=0.02)
     assert figures["att100_db"] == pytest.approx(d.rounded["att100_db"], abs=0.05)
     assert figures["power_mw"] == pytest.approx(3.3, rel=1e-3)
+
+
+def test_response_with_slow_mode_is_well_determined(tmp_path):
+    d = dsg.design()
+    time, vin, vout = filter_record(17.3e-6, post.RESPONSE_TONES, slow=0.02)
+    write_wave(tmp_path / "response.txt", [time, vin, vout, phase_clock(time), -np.ones_like(time) * 1e-3,
+                                           np.zeros_like(time)])
+    figures = post.response(tmp_path, 3.3, 1.2)
+    assert figures["f0_khz"] == pytest.approx(d.rounded["f0_hz"] / 1e3, rel=1e-3)
+    assert figures["passband_db"] == pytest.approx(d.rounded["gain_db"], abs=0.03)
+    assert figures["fit_f0_spread_pct"] < 0.1 and figures["fit_gain_spread_db"] < 0.05
 
 
 def test_response_sees_half_gain(tmp_path):
@@ -118,3 +129,59 @@ def test_filterbench_deck_keeps_levels_and_sets_step():
     assert tran and tran[0].split()[4] == "0.6n"
     options = [line for line in text.splitlines() if line.startswith(".options")]
     assert options and options[0].endswith("pivrel=0.1")
+
+
+# ---------------------------------------------------------------- supply of the record
+@pytest.mark.parametrize("level,vdd,ok", [(3.0, 3.0, True), (3.3, 3.0, False), (3.0, 3.3, False),
+                                          (3.05, 3.0, True), (3.07, 3.0, False), (3.6, 3.6, True)])
+def test_clock_must_run_at_the_corner_supply(level, vdd, ok):
+    time = np.arange(0, 5e-6, 0.5e-9)
+    clock = phase_clock(time, level)
+    if ok:
+        assert post.check_supply(time, clock, vdd, 1e-6) == pytest.approx(level)
+    else:
+        with pytest.raises(ms.MeasurementError):
+            post.check_supply(time, clock, vdd, 1e-6)
+
+
+def test_flat_clock_fails():
+    time = np.arange(0, 5e-6, 0.5e-9)
+    with pytest.raises(ms.MeasurementError):
+        post.check_supply(time, np.full_like(time, 3.0), 3.0, 1e-6)
+
+
+def test_response_at_3v3_fails_at_a_3v0_corner(tmp_path, monkeypatch):
+    time, vin, vout = filter_record(17.3e-6, post.RESPONSE_TONES)
+    write_wave(tmp_path / "response.txt", [time, vin, vout, phase_clock(time, 3.3), -np.ones_like(time) * 1e-3,
+                                           np.zeros_like(time)])
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 12.5\n")
+    with pytest.raises(ms.MeasurementError):
+        post.response(tmp_path, 3.0, 1.08)
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    assert post.main(["response", "--dir", str(tmp_path)]) == 0
+    monkeypatch.setenv("SIGNOFF_VDD", "3.0")
+    assert post.main(["response", "--dir", str(tmp_path)]) == 1
+
+
+def test_thd_at_3v3_fails_at_a_3v0_corner(tmp_path):
+    time = np.arange(0, 19.3e-6 - 1e-9, STEP) + 0.3e-9
+    values = np.sin(2 * math.pi * 200e3 * time)
+    write_wave(tmp_path / "thd.txt", [time, values, values, phase_clock(time, 3.3)])
+    with pytest.raises(ms.MeasurementError):
+        post.thd(tmp_path, 3.0, 1.08)
+
+
+@pytest.mark.parametrize("name", ["empty_wave.txt", "garbled_wave.txt", "short_row_wave.txt"])
+@pytest.mark.parametrize("bench", ["response", "thd"])
+def test_bench_fails_on_bad_wave(tmp_path, name, bench):
+    import shutil
+    from pathlib import Path
+    shutil.copy(Path(__file__).parent / "cases" / name, tmp_path / f"{bench}.txt")
+    with pytest.raises(ms.MeasurementError):
+        getattr(post, bench)(tmp_path, 3.3, 1.2)
+
+
+@pytest.mark.parametrize("bench", ["response", "thd"])
+def test_bench_fails_on_missing_wave(tmp_path, bench):
+    with pytest.raises(ms.MeasurementError):
+        getattr(post, bench)(tmp_path, 3.3, 1.2)
