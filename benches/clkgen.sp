@@ -1,6 +1,6 @@
 clkgen bench: gaps, early lead, skew, window and supply current
 * ============================================================================
-* clkgen.sp: clock generator phases into 2 pF switch loads
+* clkgen.sp: clock generator phases into the filter's line loads
 * ============================================================================
 .param vdd=3.3
 .include circuits/clkgen.spice
@@ -21,14 +21,17 @@ RCLK   source clk 50
 XDUT clk p1 p1b p2 p2b p1e p1eb p2e p2eb vdd 0 clkgen
 
 * switch gates of one phase line
-CP1   p1   0 2p
-CP1B  p1b  0 2p
-CP2   p2   0 2p
-CP2B  p2b  0 2p
-CP1E  p1e  0 2p
-CP1EB p1eb 0 2p
-CP2E  p2e  0 2p
-CP2EB p2eb 0 2p
+* The filter puts about 130 um2 of switch gate (3.5 fF/um2, 0.45 pF) and
+* 0.3 pF of estimated wire on its heaviest line; 0.9 pF leaves room for the
+* wider switches of larger capacitors.
+CP1   p1   0 0.9p
+CP1B  p1b  0 0.9p
+CP2   p2   0 0.9p
+CP2B  p2b  0 0.9p
+CP1E  p1e  0 0.9p
+CP1EB p1eb 0 0.9p
+CP2E  p2e  0 0.9p
+CP2EB p2eb 0 0.9p
 
 * every internal node of both phases, for the rail excursion
 .save v(xdut.xphi1.start) v(xdut.xphi1.d1) v(xdut.xphi1.d2) v(xdut.xphi1.earlyb) v(xdut.xphi1.early) v(xdut.xphi1.charge)

@@ -40,7 +40,7 @@ EN   sn  incm sp incm -1
 .tran 2n 17.3u 0 5n uic
 
 .control
-save v(inp) v(inn) v(outp) v(outn) v(xdut.p1e) i(vdd) i(vddd) v(xdut.vcm)
+save v(inp) v(inn) v(outp) v(outn) v(xdut.p1e) i(vdd) i(vddd) v(vdd) v(xdut.vcm) v(xdut.vcmi)
 save v(xdut.v1p) v(xdut.v1n) v(xdut.vxp) v(xdut.vxn) v(xdut.i1p) v(xdut.i1n) v(xdut.i2p) v(xdut.i2n)
 save v(xdut.xi1.sump) v(xdut.xi1.sumn) v(xdut.xi2.sump) v(xdut.xi2.sumn) v(xdut.xi3.sump) v(xdut.xi3.sumn)
 save v(xdut.xi4.sump) v(xdut.xi4.sumn) v(xdut.xi5.sump) v(xdut.xi5.sumn)
@@ -49,25 +49,48 @@ let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
 wrdata response.txt vid vod v(xdut.p1e) i(vdd) i(vddd)
 
-* common modes of every OTA at the end of the run, which started from rest
-let last = length(time) - 1
-let vcm = v(xdut.vcm)[last]
+* ---------------------------------------------------------------- common modes
+* Read late in phi2, when every summing node has settled: at the start of
+* the fitted record (3.0 us) and at the last such instant (17.25 us).
+* Outputs are held to VDD/2 and summing nodes to vcmi, so a shift of VCM
+* itself shows in cm_out_mv as well as in vcm_shift_mv.
+let half = v(vdd)[length(time) - 1] / 2
+let first = mean(time lt 3.0u) * length(time)
+let last = mean(time lt 17.25u) * length(time)
 let out = vector(5)
-let out[0] = (v(xdut.v1p)[last] + v(xdut.v1n)[last])/2 - vcm
-let out[1] = (v(xdut.vxp)[last] + v(xdut.vxn)[last])/2 - vcm
-let out[2] = (v(outp)[last] + v(outn)[last])/2 - vcm
-let out[3] = (v(xdut.i1p)[last] + v(xdut.i1n)[last])/2 - vcm
-let out[4] = (v(xdut.i2p)[last] + v(xdut.i2n)[last])/2 - vcm
-let in = vector(5)
-let in[0] = (v(xdut.xi1.sump)[last] + v(xdut.xi1.sumn)[last])/2 - vcm
-let in[1] = (v(xdut.xi2.sump)[last] + v(xdut.xi2.sumn)[last])/2 - vcm
-let in[2] = (v(xdut.xi3.sump)[last] + v(xdut.xi3.sumn)[last])/2 - vcm
-let in[3] = (v(xdut.xi4.sump)[last] + v(xdut.xi4.sumn)[last])/2 - vcm
-let in[4] = (v(xdut.xi5.sump)[last] + v(xdut.xi5.sumn)[last])/2 - vcm
+let out[0] = (v(xdut.v1p)[last] + v(xdut.v1n)[last])/2 - half
+let out[1] = (v(xdut.vxp)[last] + v(xdut.vxn)[last])/2 - half
+let out[2] = (v(outp)[last] + v(outn)[last])/2 - half
+let out[3] = (v(xdut.i1p)[last] + v(xdut.i1n)[last])/2 - half
+let out[4] = (v(xdut.i2p)[last] + v(xdut.i2n)[last])/2 - half
+let in = vector(10)
+let k = 0
+foreach at $&first $&last
+  let ref = v(xdut.vcmi)[$at]
+  let in[k]   = (v(xdut.xi1.sump)[$at] + v(xdut.xi1.sumn)[$at])/2 - ref
+  let in[k+1] = (v(xdut.xi2.sump)[$at] + v(xdut.xi2.sumn)[$at])/2 - ref
+  let in[k+2] = (v(xdut.xi3.sump)[$at] + v(xdut.xi3.sumn)[$at])/2 - ref
+  let in[k+3] = (v(xdut.xi4.sump)[$at] + v(xdut.xi4.sumn)[$at])/2 - ref
+  let in[k+4] = (v(xdut.xi5.sump)[$at] + v(xdut.xi5.sumn)[$at])/2 - ref
+  let k = k + 5
+end
 let cm_out_mv = 1000*vecmax(abs(out))
-let cm_in_mv = 1000*vecmax(abs(in))
+let cm_in_start_mv = 1000*vecmax(abs(in[0,4]))
+let cm_in_mv = 1000*vecmax(abs(in[5,9]))
 echo "cm_out_mv = $&cm_out_mv"
+echo "cm_in_start_mv = $&cm_in_start_mv"
 echo "cm_in_mv = $&cm_in_mv"
+
+* ---------------------------------------------------------------- VCM and vcmi over the record
+meas tran vcm_mean avg v(xdut.vcm) from=3.0u to=17.25u
+meas tran vcm_high max v(xdut.vcm) from=3.0u to=17.25u
+meas tran vcm_low min v(xdut.vcm) from=3.0u to=17.25u
+let vcm_shift_mv = 1000 * (vcm_mean - half)
+let vcm_ripple_mv = 1000 * (vcm_high - vcm_low)
+let vcmi_v = v(xdut.vcmi)[last]
+echo "vcm_shift_mv = $&vcm_shift_mv"
+echo "vcm_ripple_mv = $&vcm_ripple_mv"
+echo "vcmi_v = $&vcmi_v"
 rusage all
 .endc
 .end

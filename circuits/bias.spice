@@ -1,7 +1,7 @@
 * ============================================================================
-* bias.spice: beta-multiplier reference, bias currents and VCM
+* bias.spice: reference, OTA bias currents, references and VCM
 * ============================================================================
-.subckt bias ibias1 ibias2 ibias3 ibias4 ibias5 vcm vbias vdd vss
+.subckt bias ibias1 ibias2 ibias3 ibias4 ibias5 vcm vcmi vbias vrn vrp vbp vdd vss
 
 * ----------------------------------------------------------------------------
 * Beta-multiplier core, 5 uA a branch
@@ -46,14 +46,50 @@ XMO5  osrc5  pgate  vdd    vdd  sg13_hv_pmos w=28u  l=2u   ng=4
 XMC5  ibias5 pcasc  osrc5  vdd  sg13_hv_pmos w=24u  l=1u   ng=4
 
 * ----------------------------------------------------------------------------
-* CMFB bias replica
+* Pair replica: vcmi and vrn
 * ----------------------------------------------------------------------------
-* A self-cascode copy of the OTA's top PMOS source, fed 10 uA, gives the
-* gate voltage that every OTA needs at its cmfb pin within a few mV.
-XMR   vq     vbias  vdd    vdd  sg13_hv_pmos w=2u      l=1u      ng=1  $ OTA top source, bottom half
-XMRT  vbias  vbias  vq     vdd  sg13_hv_pmos w=40u     l=0.4u    ng=4  $ OTA top source, top half
-XMRC  vbias  ncasc  rsrc   vss  sg13_hv_nmos w=8u      l=1u      ng=2  $ M5 scaled, 10 uA
-XMRS  rsrc   ngate  vss    vss  sg13_hv_nmos w=16u     l=2u      ng=2  $ M1 scaled, 10 uA
+* XQP runs at the density of the OTA pair, and its source sits on the tail
+* level that the resistor sets. Class-AB followers copy its gate to vcmi, so
+* vcmi can take the 50 to 130 pC that the right plates pass at start-up.
+XQA1  qsa    pgate  vdd    vdd  sg13_hv_pmos w=14u     l=2u      ng=2  $ 5 uA, as M3
+XQA2  qga    pcasc  qsa    vdd  sg13_hv_pmos w=12u     l=1u      ng=2  $ as M7
+XQN   qga    qga    qgr    vss  sg13_hv_nmos w=20u     l=0.45u   ng=2  $ follower replica, 0.25 uA/um
+XQP   qgr    qgr    qtail  vss  sg13_hv_nmos w=10u     l=0.45u   ng=2  $ OTA pair density, 0.5 uA/um
+XQB1  qsb    pgate  vdd    vdd  sg13_hv_pmos w=7u      l=2u      ng=1  $ 2.5 uA into qgr
+XQB2  qgr    pcasc  qsb    vdd  sg13_hv_pmos w=6u      l=1u      ng=1
+XQD   qgc    qgc    qgr    qgr  sg13_hv_pmos w=20u     l=0.4u    ng=2  $ follower replica, 0.125 uA/um, bulk on source
+XQC1  qgc    ncasc  qsc    vss  sg13_hv_nmos w=2u      l=1u      ng=1  $ takes the 2.5 uA back out
+XQC2  qsc    ngate  vss    vss  sg13_hv_nmos w=4u      l=2u      ng=1
+XQT   qtail  vss    vss    rppd w=0.5u l=116u                      $ 60 k: tail level 0.44 V at 7.5 uA
+XQRN1 qsn    pgate  vdd    vdd  sg13_hv_pmos w=7u      l=2u      ng=1  $ 2.5 uA
+XQRN2 vrn    pcasc  qsn    vdd  sg13_hv_pmos w=6u      l=1u      ng=1
+XQRN  vrn    qtail  vss    rppd w=0.5u l=272u                      $ 140 k: VDSAT of the pair plus 0.2 V, for the pair's gm/gds
+XQON  vdd    qga    vcmi   vss  sg13_hv_nmos w=20u     l=0.45u   ng=2  $ 5 uA at rest, 100 uA with 0.2 V more VGS
+XQOP  vss    qgc    vcmi   vcmi sg13_hv_pmos w=40u     l=0.4u    ng=4  $ twice XQD, so both followers rest at 5 uA
+XCI1  vdd    vcmi   cap_cmim w=42u l=42u                           $ 2.7 pF, presets vcmi near 0.36 VDD
+XCI2  vcmi   vss    cap_cmim w=56u l=56u                           $ 4.7 pF
+XCN   vrn    vss    cap_cmim w=30u l=30u                           $ 1.35 pF
+
+* ----------------------------------------------------------------------------
+* PMOS references: vrp, vbias and vbp
+* ----------------------------------------------------------------------------
+* XPS is a copy of the OTA's top source at 2 uA/um, and its drain is held at
+* vrp by a cascode matched to XPD, as the boosters hold the OTA's. vbias is
+* then the gate voltage that every OTA needs at its cmfb pin.
+XPR   vdd    vrp    vss    rppd w=0.5u l=252u                      $ 130 k: vrp 0.65 V below vdd at 5 uA
+XPD   pcg    pcg    vrp    vrp  sg13_hv_pmos w=10u     l=0.4u    ng=2  $ cascode replica, 0.5 uA/um
+XPD1  pcg    ncasc  pds1   vss  sg13_hv_nmos w=4u      l=1u      ng=1  $ 5 uA, as M5
+XPD2  pds1   ngate  vss    vss  sg13_hv_nmos w=8u      l=2u      ng=1  $ as M1
+XPS   prd    vbias  vdd    vdd  sg13_hv_pmos w=2.5u    l=2u      ng=1  $ OTA top source density, 2 uA/um
+XPC   vbias  pcg    prd    prd  sg13_hv_pmos w=10u     l=0.4u    ng=2  $ matched to XPD
+XPS1  vbias  ncasc  pss1   vss  sg13_hv_nmos w=4u      l=1u      ng=1  $ 5 uA
+XPS2  pss1   ngate  vss    vss  sg13_hv_nmos w=8u      l=2u      ng=1
+XPB   vbp    vbp    vdd    vdd  sg13_hv_pmos w=4u      l=2u      ng=1  $ booster tails, 0.625 uA/um
+XPB1  vbp    ncasc  pbs1   vss  sg13_hv_nmos w=2u      l=1u      ng=1  $ 2.5 uA
+XPB2  pbs1   ngate  vss    vss  sg13_hv_nmos w=4u      l=2u      ng=1
+XCP   vdd    vrp    cap_cmim w=30u l=30u                           $ 1.35 pF, keeps vrp on vdd
+XCB   vdd    vbias  cap_cmim w=30u l=30u                           $ 1.35 pF against the CMFB packets
+XCBP  vdd    vbp    cap_cmim w=20u l=20u                           $ 0.6 pF
 
 * ----------------------------------------------------------------------------
 * VCM

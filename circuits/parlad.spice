@@ -5,7 +5,7 @@
 
 * ---------------------------------------------------------------- clock and bias
 XCLK   clk p1 p1b p2 p2b p1e p1eb p2e p2eb vdd vss clkgen
-XBIAS  ib1 ib2 ib3 ib4 ib5 vcm vbias vdd vss bias
+XBIAS  ib1 ib2 ib3 ib4 ib5 vcm vcmi vbias vrn vrp vbp vdd vss bias
 
 * ---------------------------------------------------------------- trim code
 XLS0   code0 c0 vddd vdd vss lvlshift
@@ -16,15 +16,15 @@ XLS4   code4 c4 vddd vdd vss lvlshift
 
 * ---------------------------------------------------------------- integrators
 * The output is INT3's, read at the end of phi1.
-XI1    inp inn i1p i1n vxp vxn v1p v1n c0 c1 c2 c3 c4 vcm vbias ib1
+XI1    inp inn i1p i1n vxp vxn v1p v1n c0 c1 c2 c3 c4 vcm vcmi vbias vrn vrp vbp ib1
 +      p1 p1b p2 p2b p1e p1eb p2e p2eb vdd vss int1
-XI2    v1p v1n outp outn i2p i2n vxp vxn vcm vbias ib2
+XI2    v1p v1n outp outn i2p i2n vxp vxn vcm vcmi vbias vrn vrp vbp ib2
 +      p1 p1b p2 p2b p1e p1eb p2e p2eb vdd vss int2
-XI3    vxp vxn i2p i2n outp outn vcm vbias ib3
+XI3    vxp vxn i2p i2n outp outn vcm vcmi vbias vrn vrp vbp ib3
 +      p1 p1b p2 p2b p1e p1eb p2e p2eb vdd vss int3
-XI4    v1p v1n i1p i1n vcm vbias ib4
+XI4    v1p v1n i1p i1n vcm vcmi vbias vrn vrp vbp ib4
 +      p1 p1b p2 p2b p1e p1eb p2e p2eb vdd vss int4
-XI5    vxp vxn outp outn i2p i2n vcm vbias ib5
+XI5    vxp vxn outp outn i2p i2n vcm vcmi vbias vrn vrp vbp ib5
 +      p1 p1b p2 p2b p1e p1eb p2e p2eb vdd vss int5
 
 * ---------------------------------------------------------------- estimated wire loads
@@ -38,6 +38,7 @@ XWP1EB p1eb vss cparasitic c=300f
 XWP2E  p2e  vss cparasitic c=300f
 XWP2EB p2eb vss cparasitic c=300f
 XWVCM  vcm  vss cparasitic c=200f
+XWVCMI vcmi vss cparasitic c=200f
 XWV1P  v1p  vss cparasitic c=40f
 XWV1N  v1n  vss cparasitic c=40f
 XWVXP  vxp  vss cparasitic c=40f

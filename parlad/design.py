@@ -23,7 +23,7 @@ KT_300 = 1.380649e-23 * 300.0
 KT_HOT = 1.380649e-23 * 358.15
 
 SIGNAL_PEAK_DIFF = 0.8            # 1.6 Vpp differential
-KTC_BUDGET_V = 175e-6             # differential, to fs/2, at 85 C
+KTC_BUDGET_V = 147e-6             # differential, to fs/2, at 85 C
 TRIM_C0 = 38
 TRIM_NOMINAL = 15
 TRIM_BITS = 5

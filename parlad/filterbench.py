@@ -65,12 +65,14 @@ def deck(name, header, netlist, attempt, root=None):
     max_step, options = attempt
     root = Path(root or Path.cwd())
     lines = (root / "benches" / f"{name}.sp").read_text().splitlines()
+    # A drawn integrator arrives extracted in the cell netlist.
+    defined = spice.defined_subckts(netlist) if Path(netlist).exists() else set()
     out = [lines[0], header, f".include {netlist}"]
     for line in lines[1:]:
         m = re.match(r"^\.include\s+(\S+)", line, re.I)
         if m:
             path = Path(m.group(1))
-            if path.parts[0] == "circuits" and path.stem not in LEVELS:
+            if path.parts[0] == "circuits" and (path.stem not in LEVELS or path.stem in defined):
                 continue
             line = f".include {root / path}"
 

@@ -57,7 +57,7 @@ SLOPE_SPAN      = 1e-9      # difference quotient of dv/dt
 SLOPE_GRID      = 0.1e-9
 STEP_TOLERANCE  = 0.25      # of OUTPUT_STEP, between designed and simulated
 
-COMMON_PINS = {"vcm", "vbias", "ibias", "p1", "p1b", "p2", "p2b", "p1e", "p1eb",
+COMMON_PINS = {"vcm", "vcmi", "vbias", "vrn", "vrp", "vbp", "ibias", "p1", "p1b", "p2", "p2b", "p1e", "p1eb",
                "p2e", "p2eb", "vdd", "vss", "code0", "code1", "code2", "code3", "code4"}
 OUTPUTS = ("outp", "outn")
 NEXT_STAGE_SIDE = "25.77u"  # 1 pF sampling capacitor after INT3, as in the harness
@@ -166,6 +166,20 @@ def clock_points(rate, stop):
     return " ".join(f"{time * 1e9:.3f}n {level}" for time, level in points)
 
 
+def missing_blocks(name, netlist):
+    """Blocks that the deck needs and the cell netlist does not define.
+
+    A drawn integrator arrives extracted in the cell netlist, so its schematic
+    and the bench's own blocks are included only where the netlist lacks them.
+    """
+    defined = set(re.findall(r"(?mi)^\.subckt\s+(\S+)", Path(netlist).read_text()))
+    defined = {block.lower() for block in defined}
+    wanted = [name.lower(), "bias", "clkgen", "tgate", "ota", "cmfb", "trimcap"]
+    if name.lower() in defined:
+        wanted = wanted[1:4]
+    return [block for block in wanted if block not in defined]
+
+
 def deck(name, header, netlist, rate, max_step=MAX_STEPS[0], circuits="circuits",
          trim_code=dsg.TRIM_NOMINAL):
     root = Path(os.environ.get("ROOT", Path.cwd()))
@@ -180,16 +194,15 @@ def deck(name, header, netlist, rate, max_step=MAX_STEPS[0], circuits="circuits"
     lines = [f"Parlad {name} step settling, clock {rate / 1e6:g} MHz after the step",
              header,
              f".include {Path(netlist).resolve()}",
-             f".include {root}/circuits/{name.lower()}.spice",
+             *[f".include {root}/circuits/{block}.spice" for block in missing_blocks(name, netlist)],
              "",
              "* ---------------------------------------------------------------- supplies and bias",
-             "* The four unused bias outputs are parked at vdd. The loads return to a",
-             "* buffered copy of vcm, because up to 19 pF of them on the bias block's own",
-             "* vcm would hold it low for microseconds after start-up.",
+             "* The four unused bias outputs are parked at vdd. The loads return to the",
+             "* bias block's own vcm, as the other integrators' plates do in the filter.",
              "VDD    vdd   0 {vdd}",
-             "XBIAS  ib vdd vdd vdd vdd vcm vbias vdd 0 bias",
+             "XBIAS  ib vdd vdd vdd vdd vcm vcmi vbias vrn vrp vbp vdd 0 bias",
              f"XWVCM  vcm   0 cparasitic c={VCM_WIRE}",
-             "EVCML  vcml  0 vcm 0 1",
+             f"XWVCMI vcmi  0 cparasitic c={VCM_WIRE}",
              "",
              "* ---------------------------------------------------------------- clock, 50 ohm and a pad",
              f"VCLK   clks  0 pwl({clock_points(rate, stop)})",
@@ -226,18 +239,20 @@ def deck(name, header, netlist, rate, max_step=MAX_STEPS[0], circuits="circuits"
     lines += ["", "* ---------------------------------------------------------------- integrator",
               f"XDUT   {' '.join(pins.get(p, p) for p in ports)} {name.lower()}"]
 
-    # Switched loads are emptied to vcm in phi2, as their left plates are in the filter.
+    # Switched loads are emptied to vcm in phi2, as their left plates are in the
+    # filter; their right plates and the unswitched loads end on vcmi, the level of
+    # the summing nodes they meet.
     lines += ["", "* ---------------------------------------------------------------- output loads"]
     for side in ("p", "n"):
         out = f"out{side}"
         if unswitched > 0:
             w = cmim_side(unswitched)
-            lines.append(f"XLU{side.upper()}   {out} vcml cap_cmim w={w:.2f}u l={w:.2f}u")
+            lines.append(f"XLU{side.upper()}   {out} vcmi cap_cmim w={w:.2f}u l={w:.2f}u")
         if switched > 0:
             w = cmim_side(switched)
             lines += [f"XLS{side.upper()}A  {out} ls{side} p1 p1b vdd 0 tgate wn={wn:.2f}u wp={wp:.2f}u",
-                      f"XLS{side.upper()}B  vcml ls{side} p2 p2b vdd 0 tgate wn={wn:.2f}u wp={wp:.2f}u",
-                      f"XLS{side.upper()}   ls{side} vcml cap_cmim w={w:.2f}u l={w:.2f}u"]
+                      f"XLS{side.upper()}B  vcm ls{side} p2 p2b vdd 0 tgate wn={wn:.2f}u wp={wp:.2f}u",
+                      f"XLS{side.upper()}   ls{side} vcmi cap_cmim w={w:.2f}u l={w:.2f}u"]
         if name == "INT3":
             lines.append(f"XNEXT{side.upper()} {out} 0 cap_cmim w={NEXT_STAGE_SIDE} l={NEXT_STAGE_SIDE}")
         else:
@@ -359,7 +374,12 @@ def measure(name, folder, header, netlist, level):
     return slew, error
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    names = [arg.upper() for arg in argv] or list(dsg.INTEGRATORS)
+    if any(name not in dsg.INTEGRATORS for name in names):
+        print(f"usage: python3 -m parlad.intstep [{' '.join(dsg.INTEGRATORS)}]", file=sys.stderr)
+        return 2
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -367,7 +387,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     figures, failed = {}, False
-    for name in dsg.INTEGRATORS:
+    for name in names:
         try:
             figures[name] = measure(name, folder, header, netlist, level)
         except (ms.MeasurementError, spice.SimulationError, ValueError) as error:
@@ -380,10 +400,12 @@ def main():
     if failed:
         return 1
 
-    print(f"slew_ns = {max(s for s, _ in figures.values()) * 1e9:.2f}")
-    print(f"error_ppm = {max(e for _, e in figures.values()) * 1e6:.1f}")
+    _, slew = ms.worst({name: s for name, (s, _) in figures.items()}, lowest=False)
+    _, error = ms.worst({name: e for name, (_, e) in figures.items()}, lowest=False)
+    print(f"slew_ns = {slew * 1e9:.2f}")
+    print(f"error_ppm = {error * 1e6:.1f}")
     cpu = [post.cpu_seconds(folder / f"{name.lower()}_{label}")
-           for name in dsg.INTEGRATORS for label in ("fast", "slow")]
+           for name in names for label in ("fast", "slow")]
     if None not in cpu:
         print(f"cpu_s = {sum(cpu):.1f}")
     return 0

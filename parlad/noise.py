@@ -16,6 +16,7 @@ transient, so this is an estimate:
         also reaches the output sample directly.
 """
 import math
+import re
 import os
 import sys
 from pathlib import Path
@@ -114,10 +115,18 @@ def leaving(circuits="circuits"):
     return out
 
 
+def cap_corner(header):
+    """The capacitor corner (typ, wcs or bcs) that the corner's header loads."""
+    found = re.findall(r"(?mi)^\.lib\s+\S*cornerCAP\.lib\s+cap_(typ|wcs|bcs)\b", header)
+    if len(found) != 1:
+        raise ValueError("the corner's header loads no single capacitor corner")
+    return found[0]
+
+
 def main():
     folder, header, netlist = loops.signoff_inputs()
     temp = float(os.environ["SIGNOFF_TEMP"])
-    scale = CAP_SCALE[os.environ.get("SIGNOFF_CAP", "typ")]
+    scale = CAP_SCALE[cap_corner(header)]
     kt = BOLTZMANN * (temp + 273.15)
 
     d = dsg.design()

@@ -38,14 +38,32 @@ def cap_value(w_um, l_um):
     return CAP_AREA * w_um * l_um * 1e12 * 1e-12 + CAP_EDGE * 2 * (w_um + l_um)
 
 
+def summing_side(node):
+    return node in ("sump", "sumn") or node.startswith("r")
+
+
 def read(path):
-    """Capacitors and switches of the p half of one integrator."""
+    """Capacitors and switches of one integrator.
+
+    Each capacitor is (name, driven plate, summing-side plate, value); unit
+    cells of one branch (XC4P_001 ...) are summed into their branch.
+    """
     caps, switches, ports = [], [], []
+    branch = {}
     for line in Path(path).read_text().splitlines():
         if m := PORTS.match(line):
             ports = m.group(2).split()
         elif m := INSTANCE.match(line):
-            caps.append((m.group(1), m.group(2), m.group(3), cap_value(float(m.group(4)), float(m.group(5)))))
+            name, a, b = m.group(1).split("_")[0], m.group(2), m.group(3)
+            if summing_side(a) and not summing_side(b):
+                a, b = b, a
+            value = cap_value(float(m.group(4)), float(m.group(5)))
+            if name in branch:
+                index = branch[name]
+                caps[index] = caps[index][:3] + (caps[index][3] + value,)
+            else:
+                branch[name] = len(caps)
+                caps.append((name, a, b, value))
         elif m := TRIM.match(line):
             unit = cap_value(float(m.group(4)), float(m.group(4)))
             caps.append((m.group(1), m.group(2), m.group(3), (dsg.TRIM_C0 + dsg.TRIM_NOMINAL) * unit))

@@ -75,6 +75,11 @@ def run_in(folder, text, expect=None):
     return log
 
 
+def defined_subckts(netlist):
+    """Names of the subcircuits that a cell netlist defines, in lower case."""
+    return {name.lower() for name in re.findall(r"(?mi)^\.subckt\s+(\S+)", Path(netlist).read_text())}
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

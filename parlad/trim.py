@@ -23,8 +23,20 @@ TONE_AMPLITUDE = 0.1    # V peak a side
 START = 2.5e-6          # first sample used: the gain read from 2 us on moved by at most 0.01 dB against 4 us
 WINDOW = 20             # samples, one period of 200 kHz
 LEAD = 10               # samples ahead of the window for deflation
+CM_READ = 2.5e-6        # summing nodes read late in phi2 at the first sample
 NOMINAL_CODE = 15
 TRIM_VDD, TRIM_VDDD, TRIM_TEMP = 3.3, 1.2, 27.0   # the trim point of the specification
+
+
+def summing_error_lines(time):
+    """Control lines that print the worst summing-node common mode against vcmi at one instant."""
+    lines = [f"let at = mean(time lt {time * 1e6:.3f}u) * length(time)",
+             "let ref = v(xdut.vcmi)[at]",
+             "let in = vector(5)"]
+    lines += [f"let in[{k - 1}] = (v(xdut.xi{k}.sump)[at] + v(xdut.xi{k}.sumn)[at])/2 - ref" for k in range(1, 6)]
+    lines += ["let cm_in_start_mv = 1000*vecmax(abs(in))",
+              'echo "cm_in_start_mv = $&cm_in_start_mv"']
+    return lines
 
 
 def filter_deck(title, header, netlist, vdd, vddd, code, stop, temp=None, attempt=("5n", "")):
@@ -35,7 +47,8 @@ def filter_deck(title, header, netlist, vdd, vddd, code, stop, temp=None, attemp
     text = re.sub(r"(?m)^\.param vddd=.*$", "", text)
     lines = [title, text, f".include {netlist}"]
     root = Path(os.environ.get("ROOT", Path.cwd()))
-    lines += [f".include {root}/circuits/{name}.spice" for name in LEVELS]
+    defined = spice.defined_subckts(netlist) if Path(netlist).exists() else set()
+    lines += [f".include {root}/circuits/{name}.spice" for name in LEVELS if name not in defined]
     lines += [f".param vdd={vdd} vddd={vddd} code={code}",
               f".include {root}/benches/harness.inc",
               f"VTONE sp incm sin(0 {TONE_AMPLITUDE} 200k)",
@@ -43,11 +56,13 @@ def filter_deck(title, header, netlist, vdd, vddd, code, stop, temp=None, attemp
               f".options method=gear reltol=1e-3 itl4=60 klu {attempt[1]}",
               f".tran 2n {stop * 1e6:.2f}u 0 {attempt[0]} uic",
               ".control",
-              "save v(inp) v(inn) v(outp) v(outn) v(xdut.p1e)",
+              "save v(inp) v(inn) v(outp) v(outn) v(xdut.p1e) v(xdut.vcmi)",
+              "save " + " ".join(f"v(xdut.xi{k}.sump) v(xdut.xi{k}.sumn)" for k in range(1, 6)),
               "run",
               "let vid = v(inp) - v(inn)",
               "let vod = v(outp) - v(outn)",
               "wrdata tone.txt vid vod v(xdut.p1e)",
+              *summing_error_lines(CM_READ),
               "rusage all",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -94,6 +109,7 @@ def main():
             "Parlad trim point: 3.3 V, 27 C, code 15", header, netlist, TRIM_VDD, TRIM_VDDD,
             NOMINAL_CODE, stop, temp=TRIM_TEMP, attempt=step))
         pick_db = tone_gain_db(pick_dir, 3.3)
+        starts = {"pick": spice.figure((pick_dir / "run.log").read_text(), "cm_in_start_mv")}
         code = ms.pick_code(pick_db)
         if code == NOMINAL_CODE and at_trim_point(header, vdd, vddd):
             # The corner is the trim point and the code did not move, so the
@@ -104,11 +120,13 @@ def main():
                 f"Parlad trimmed at the corner: code {code}", header, netlist, vdd, vddd, code, stop,
                 attempt=step))
             gain_db = tone_gain_db(hold_dir, vdd)
-    except ms.MeasurementError as error:
+            starts["hold"] = spice.figure((hold_dir / "run.log").read_text(), "cm_in_start_mv")
+        _, cm_start = ms.worst(starts, lowest=False)
+    except (ms.MeasurementError, spice.SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     spice.print_figures({"pick_db": pick_db, "code": code, "gain_db": gain_db, "cpu_s": pick_cpu + hold_cpu,
-                         "hold_run": 0 if hold_cpu == 0.0 else 1})
+                         "hold_run": 0 if hold_cpu == 0.0 else 1, "cm_in_start_mv": cm_start})
     return 0
 
 

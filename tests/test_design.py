@@ -104,4 +104,4 @@ def test_trim_code_range():
 
 def test_ktc_within_budget(built):
     assert built.ktc_v <= dsg.KTC_BUDGET_V * 1.001
-    assert 80e-12 < built.capacitance < 140e-12
+    assert 140e-12 < built.capacitance < 170e-12

@@ -92,3 +92,15 @@ def test_cap_value_factor_two():
     assert sizing.cap_value(10, 5) == pytest.approx(2 * unit - 2 * sizing.CAP_EDGE * 5, rel=1e-9)
     assert sizing.cap_value(10, 10) / sizing.cap_value(5, 5) == pytest.approx(4.0, rel=0.02)
     assert sizing.cap_value(10, 5) == pytest.approx(sizing.cap_value(5, 10), rel=1e-12)
+
+
+# ---------------------------------------------------------------- capacitor corner of the header
+@pytest.mark.parametrize("corner", ["typ", "wcs", "bcs"])
+def test_cap_corner_read_from_header(corner):
+    header = f".lib /kit/models/cornerMOShv.lib mos_tt\n.lib /kit/models/cornerCAP.lib cap_{corner}\n.temp 85\n"
+    assert noise.cap_corner(header) == corner
+
+
+def test_header_without_cap_corner_fails():
+    with pytest.raises(ValueError):
+        noise.cap_corner(".lib /kit/models/cornerMOShv.lib mos_tt\n.temp 85\n")
