@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR ?= /tmp
 
-.PHONY: all typical gmid design netlists sizing check-netlists test unit signoff clean
+.PHONY: all typical gmid design netlists sizing check-netlists layout test unit signoff clean
 
 all: typical
 
@@ -19,6 +19,13 @@ build/gmid/sg13_hv_nmos_tt.csv: parlad/gmid.py parlad/spice.py
 
 design:
 	$(PYTHON) -m parlad.design --json build/design.json
+
+# INT1 is drawn by a script; the GDS is built here and never committed.
+layout: build/layout/int1.gds
+
+build/layout/int1.gds: layout/int1.py layout/pcells.py parlad/design.py parlad/netlist.py circuits/ota.spice circuits/cmfb.spice circuits/tgate.spice circuits/trimcap.spice
+	$(PYTHON) layout/int1.py --out build/layout
+	$(PYTHON) layout/rules.py build/layout/int1.gds
 
 netlists:
 	$(PYTHON) -m parlad.netlist
@@ -33,7 +40,7 @@ check-netlists:
 	for f in build/netcheck/*.spice; do cmp $$f circuits/$$(basename $$f) || exit 1; done
 
 # ---------------------------------------------------------------- the filter at typical
-typical: gmid design check-netlists
+typical: gmid design check-netlists layout
 	$(SIGNOFF) sim signoff/parlad.toml response --corner tt --samples 0
 	@cat build/signoff/parlad.sim.response/spec/table.md
 
@@ -44,7 +51,7 @@ unit:
 signoff:
 	@for c in $(CONFIGS); do echo "== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c || exit 1; done
 
-test: gmid check-netlists unit signoff
+test: gmid check-netlists layout unit signoff
 
 clean:
 	rm -rf build

@@ -24,10 +24,12 @@ XR3   pgate  pcasc  vss    rppd w=0.5u l=175u                    $ 90 k, 0.45 V 
 * ----------------------------------------------------------------------------
 * Start-up
 * ----------------------------------------------------------------------------
-* The pull-up takes its gate from VCM, so it conducts only once VDD passes
-* two thresholds, and it passes a fraction of a microamp once the core runs.
-XMS1  pullup vcm    vdd    vdd  sg13_hv_pmos w=0.3u l=10u  ng=1  $ weak pull-up, two in series
-XMS4  start  vcm    pullup vdd  sg13_hv_pmos w=0.3u l=10u  ng=1  $ for lack of a longer PCell
+* The pull-up takes its gate from the VCM divider, so it conducts only once
+* VDD passes two thresholds, and it passes a fraction of a microamp once the
+* core runs. The divider and not the buffered vcm is used, because the buffer
+* itself runs on the reference.
+XMS1  pullup vcmr   vdd    vdd  sg13_hv_pmos w=0.3u l=10u  ng=1  $ weak pull-up, two in series
+XMS4  start  vcmr   pullup vdd  sg13_hv_pmos w=0.3u l=10u  ng=1  $ for lack of a longer PCell
 XMS2  pgate  start  vss    vss  sg13_hv_nmos w=1u   l=1u   ng=1  $ pulls the PMOS gates down
 XMS3  start  ngate  vss    vss  sg13_hv_nmos w=8u   l=2u   ng=1  $ copy of M1, 5 uA against the pull-up
 
@@ -95,14 +97,27 @@ XCBP  vdd    vbp    cap_cmim w=20u l=20u                           $ 0.6 pF
 * VCM
 * ----------------------------------------------------------------------------
 * Two equal PMOS diodes, each in its own well, split VDD in half at any
-* corner. The 24.6 pF holds a 0.1 pC packet to 4 mV, but the divider's
-* output resistance is about 120 k, so a net one-sided load of 0.4 uA would
-* pull VCM by about 50 mV.
-XMV1  vcm    vcm    vdd    vdd  sg13_hv_pmos w=0.5u l=4u   ng=1  $ 1.9 uA at tt
-XMV2  vss    vss    vcm    vcm  sg13_hv_pmos w=0.5u l=4u   ng=1
-XCV1  vdd    vcm    cap_cmim w=64u l=64u                         $ 6.15 pF
-XCV2  vdd    vcm    cap_cmim w=64u l=64u
-XCV3  vcm    vss    cap_cmim w=64u l=64u
+* corner into vcmr. The divider alone has about 30 k of output resistance,
+* and from rest the left plates that it would feed pump charge one way until
+* VCM follows the outputs (2.66 V at ss_cold in the step bench), so vcmr is
+* copied to vcm by class-AB followers as vcmi is. The NMOS diode and the PMOS
+* diode carry the same 2.5 uA, so the divider sees only their mismatch.
+XMV1  vcmr   vcmr   vdd    vdd  sg13_hv_pmos w=2u   l=4u   ng=1  $ about 7.5 uA at tt: 30 k, so the replicas' mismatch moves vcmr little
+XMV2  vss    vss    vcmr   vcmr sg13_hv_pmos w=2u   l=4u   ng=1
+XCV1  vdd    vcmr   cap_cmim w=64u l=64u                         $ 6.15 pF a rail, presets vcmr at VDD/2
+XCV3  vcmr   vss    cap_cmim w=64u l=64u
+
+XVA1  vsa    pgate  vdd    vdd  sg13_hv_pmos w=7u      l=2u      ng=1  $ 2.5 uA, as XQB1
+XVA2  vga    pcasc  vsa    vdd  sg13_hv_pmos w=6u      l=1u      ng=1
+XVN   vga    vga    vcmr   vss  sg13_hv_nmos w=10u     l=0.45u   ng=1  $ follower replica, 0.25 uA/um
+XVD   vgc    vgc    vcmr   vcmr sg13_hv_pmos w=20u     l=0.4u    ng=2  $ follower replica, 0.125 uA/um, bulk on source
+XVC1  vgc    ncasc  vsc    vss  sg13_hv_nmos w=2u      l=1u      ng=1  $ takes the 2.5 uA back out, as XQC1
+XVC2  vsc    ngate  vss    vss  sg13_hv_nmos w=4u      l=2u      ng=1
+XVON  vdd    vga    vcm    vss  sg13_hv_nmos w=40u     l=0.45u   ng=4  $ four times XVN: 10 uA at rest, so the plate packets settle within a phase
+XVOP  vss    vgc    vcm    vcm  sg13_hv_pmos w=80u     l=0.4u    ng=8  $ four times XVD
+XCV2  vdd    vcm    cap_cmim w=64u l=64u                         $ 12.3 pF a rail, holds a 0.1 pC packet to 4 mV
 XCV4  vcm    vss    cap_cmim w=64u l=64u
+XCV5  vdd    vcm    cap_cmim w=64u l=64u
+XCV6  vcm    vss    cap_cmim w=64u l=64u
 
 .ends bias

@@ -8,7 +8,7 @@
 .subckt int4 v1p v1n outp outn vcm vcmi vbias vrn vrp vbp ibias p1 p1b p2 p2b p1e p1eb p2e p2eb vdd vss
 
 * ---------------- amplifier and common-mode loop
-XOTA   sump sumn outp outn cmfb ibias vrn vrp vbp vdd vss ota itail=120u   $ step bench: residual error and slewing at ss_cold and the crossings
+XOTA   sump sumn outp outn cmfb ibias vrn vrp vbp vdd vss ota itail=180u   $ step bench: residual error and slewing at ss_cold and the crossings
 XCMFB  outp outn cmfb vcm vbias p1 p1b p2 p2b vdd vss cmfb cs=400f cr=100f   $ Cs a fraction of the OTA load; Cr = Cs/4 refreshes it in a few periods
 
 * ---------------- feedback

@@ -227,3 +227,154 @@ Faults found in the first cut itself, each kept as a note in
      - The window starts at 14 us, where the ideal output is within 6% of
        its steady swing; the bench prints ``window_vpp``, the swing of the
        window itself, beside the steady ``out_vpp``.
+
+5. Review of the first landing
+==============================
+
+The findings below were made on the whole filter of the first landing, its
+CI waveforms and the revised plan. Each row gives the fix and the test or run
+that covers it. Figures marked "by hand" come from ``signoff sim`` runs of one
+bench at one corner on the schematic; the others come from the CI rehearsal
+named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - The order-5 ARX fit was poorly determined at mismatch samples (orders 5
+       and 6 of one record 0.1% and 0.2 dB apart).
+     - Order 6 with a quadratic drift term on the same 56 samples; an order-7
+       fit of the same samples is the second estimate.
+     - ``tests/test_measure.py::test_fit_holds_centre_with_slow_mode`` and
+       ``test_order_five_fit_is_biased_by_slow_mode``; project rows
+       fit_f0_spread (0.1%) and fit_gain_spread (0.05 dB) at every corner.
+   * - R2
+     - The trim bench removed the free response with the designed
+       denominator, which reads a moved filter 0.04 to 0.08 dB off.
+     - The denominator is fitted from the record itself (tone and constant
+       in the model); the THD reading uses the same fit with its second and
+       third harmonics.
+     - ``tests/test_trim.py::test_tone_gain_of_moved_filter`` (centre 1% low,
+       radii moved: error below 1e-9 dB) and ``test_tone_gain_scales``;
+       ``tests/test_measure.py::test_thd_with_fitted_poles``.
+   * - R3
+     - A bias node stopped the step bench with "timestep too small".
+     - Bias nodes held within the rails.
+     - Project row bias_rail (startup.rail_mv at most 150 mV, every corner).
+       By hand: at most 18.6 mV over the corners and crossings.
+   * - R4
+     - The folded OTA drew 2.3 times its tail and had a noise factor of 1.7.
+     - Gain-boosted telescopic cascode with summing nodes at vcmi
+       (``circuits/ota.spice``); one OTA draws 1.10 times its tail.
+     - Rows power and dr; stability figure idd_ratio (1.101 to 1.106, by
+       hand at the corners and crossings).
+   * - R5
+     - Tail currents came from a settling estimate.
+     - Tails set from the integrator step bench at ss_cold and a crossing
+       (``TAIL_CURRENT`` in ``parlad/netlist.py``).
+     - Rows step_error and step_slew at ss_cold; the crossing by hand
+       (section 7).
+   * - R6
+     - Whole-filter transients of 700 to 1150 s of CPU and a CI of 41 to 47
+       minutes.
+     - Fewer devices a telescopic OTA.
+     - ``cpu_s`` of every whole-filter bench and the CI wall time (README).
+   * - R7
+     - The response and THD decks set vdd = 3.3 V after the corner's
+       header, so the slow and fast corners ran at 3.3 V.
+     - ``parlad/filterbench.py`` strips vdd and vddd from the bench's
+       parameters and stops when its deck would not set the corner's supply;
+       the readings fail when p1e's high level is more than 2% from the
+       supply.
+     - ``tests/test_filterbench.py::test_deck_keeps_the_corner_supply`` (a
+       3.0 V header), ``tests/test_post.py::test_response_at_3v3_fails_at_a_3v0_corner``,
+       ``test_thd_at_3v3_fails_at_a_3v0_corner`` and
+       ``tests/test_trim.py::test_tone_gain_at_wrong_supply_fails``. Every
+       figure at ss_cold, ss_hot and ff_hot in the README comes from runs
+       after this fix.
+   * - R8
+     - The stability deck seeded margins with 360 degrees, hid failed
+       measures and used an ideal 10 uA bias.
+     - Margins seeded at -999, no crossing or a margin of 180 degrees or
+       more prints no figure and fails the bench; each OTA is biased from
+       the bias block at the corner; DC gain read at vod = 0 and +-0.8 V.
+     - Project rows dc_gain, dc_gain_swing, pair_saturation and
+       tail_headroom at every corner.
+   * - R9
+     - The start-up rows held only a 1 uA floor.
+     - Bounding rows, an injection row, ramp and 90% times printed.
+     - Project rows iref_band_1us, iref_band_1ms (5 to 16 uA; 7.23 to
+       12.93 uA by hand over the corners and crossings) and start_inject
+       (10 nA); the planted fault ``startup_no_pulldown``, which removes the
+       start-up pull-down and must fail startup_1ms.
+   * - R10
+     - The unit tests missed the picks and sums that the benches use.
+     - Tests on ``measure.worst`` in every order, the kT/C and OTA sums of
+       ``parlad/noise.py``, ``sizing.cap_value`` and ``trim.tone_gain_db``;
+       unused measurement code removed.
+     - ``tests/test_measure.py::test_worst_margin_and_slewing_in_any_order``,
+       ``tests/test_noise.py`` and ``tests/test_trim.py``.
+   * - R11
+     - Common modes were read against VCM itself, and the step bench used an
+       ideal copy of VCM.
+     - Outputs read against VDD/2 and summing nodes against vcmi; the ideal
+       copy removed. The shift was real (section 8, B3), so VCM is now
+       buffered by class-AB followers.
+     - Project rows vcm_shift (5 mV) and vcm_ripple (10 mV, read late in
+       each phase), start_cm_out and start_cm_in.
+   * - R12
+     - Bottom plates on the summing-node side would add about 48 fF there.
+     - Every capacitor lists its top plate first, on the summing side, and
+       the layout script draws the bottom plates (Metal5) on the driven
+       nets.
+     - Extraction of the drawn capacitor arrays by hand (section 9).
+
+6. Review of the revised OTA plan
+=================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - Benches returned the summing nodes to vcm, biasing the pair as it
+       never is.
+     - A vcmi pin on every integrator and the filter; the stability and
+       noise decks return each summing node to vcmi through 1 Gohm; the step
+       bench runs the whole integrator, whose right plates idle on vcmi.
+     - Project rows pair_saturation (least VDS - VDSAT of the pair; 172 to
+       250 mV by hand over the corners and crossings) and tail_headroom
+       (346 to 524 mV).
+   * - P2
+     - A pair-drain rule from VTH left the pair in triode at ff_hot.
+     - vrn is the replica tail level plus 140 k times 2.5 uA, from the same
+       replica that makes vcmi.
+     - pair_saturation at ff_hot (250 mV by hand).
+   * - P3
+     - The old vbias replica would set the output common mode 174 to 362 mV
+       high.
+     - vbias from a copy of the new top source at 2 uA/um with its drain
+       held at vrp.
+     - start_cm_out at every corner; the clocked bench
+       ``benches/ota_tran.sp`` by hand: output common mode within 6.5 mV of
+       vcm at the four corners.
+   * - P4
+     - From rest 50 to 130 pC pass into vcmi.
+     - vcmi is driven by class-AB followers (100 uA moves it by 157 to
+       277 mV, by hand), its decoupling preset from the rails.
+     - Project rows start_cm_in_record, thd_cm_in_start and
+       trim_cm_in_start (summing nodes against vcmi at the first sample of
+       each record).
+   * - P5
+     - The clock figure came from a 2 pF bench load.
+     - The clock bench is loaded with 0.9 pF a line.
+     - The clock rows at every corner; ``idd_ua`` 139 uA at tt by hand.

@@ -1,11 +1,11 @@
 # ============================================================================
-# int1.py: INT1 capacitor arrays, switches, CMFB and wiring
+# int1.py: INT1 arrays, switches, CMFB, OTA and wiring
 # ============================================================================
 """Usage: python3 layout/int1.py [--out build/layout]
 
-Writes int1.gds (top cell int1), int1_drawn.spice (the drawn INT1 schematic
-with the blocks not yet drawn left out, for LVS) and tgate.gds (one
-transmission gate, top cell tgate).
+Writes int1.gds (top cell int1), int1_drawn.spice (the flat INT1 schematic
+with the labelled pins as its ports) and tgate.gds (one transmission gate,
+top cell tgate).
 """
 import argparse
 import math
@@ -760,9 +760,246 @@ def gate_row(cell, gates, x0, y0, clocks, labels=True, forbidden=()):
 
 
 # ----------------------------------------------------------------------------
+# OTA
+# ----------------------------------------------------------------------------
+def ota_devices(text, prefix="XOTA_"):
+    """Kit devices of the OTA in the flat schematic, sizes in um."""
+    devices = {}
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words or not words[0].startswith(prefix):
+            continue
+        size = dict(word.split("=") for word in words if "=" in word)
+        pins = [word for word in words[1:] if "=" not in word]
+        devices[words[0]] = {"pins": pins[:-1], "model": pins[-1], "ng": int(size.get("ng", "1")),
+                             **{key: float(size[key].rstrip("u")) for key in ("w", "l")}}
+    return devices
+
+
+class Ota:
+    """ota_core in rows of single-finger devices, each row between two fields of Metal3 tracks.
+
+    Sources, drains and taps rise on Metal2 to the field above their row and
+    gates fall on Metal2 to the field below, so a field holds the lower row's
+    diffusion tracks under the upper row's gate tracks. Every net leaves its
+    tracks on one Metal4 spine east of the rows.
+    """
+
+    FINGER_GAP = 0.9
+    TAP_EVERY  = 8
+    WELL_GAP   = 3.0
+    FIELD_GAP  = 1.0
+    FIRST      = ("outn", "vdd", "outp")
+    LAST       = ("sumn", "vss", "sump")
+
+    def __init__(self, devices, prefix):
+        self.devices = devices
+        self.prefix = prefix
+
+    def net(self, name):
+        return name[len(self.prefix):] if name.startswith(self.prefix) else name
+
+    def fingers(self, name):
+        device = self.devices[name]
+        return [(name, device)] * device["ng"]
+
+    def dummy(self, name):
+        """One finger of the device's size with every pin on vss, so the row's end fingers see a neighbour."""
+        device = self.devices[self.key(name)]
+        return [(None, {"pins": ["vss"] * 4, "ng": 1, "w": device["w"] / device["ng"], "l": device["l"]})]
+
+    @staticmethod
+    def common_centroid(a, b):
+        """ABBA order of two equal finger lists; with an odd count the centroids differ by one finger in 2n."""
+        order = []
+        for k in range(len(a) + len(b)):
+            order.append(a if k % 4 in (0, 3) else b)
+        picks = {id(a): iter(a), id(b): iter(b)}
+        return [next(picks[id(side)]) for side in order]
+
+    @staticmethod
+    def interleave(a, b):
+        return [finger for pair in zip(a, b) for finger in pair]
+
+    def rows(self):
+        def f(name):
+            return self.fingers(self.key(name))
+
+        return [
+            ("nmos", [("vss", f("XM0"))]),
+            ("nmos", [("vss", self.dummy("XM1") + self.common_centroid(f("XM1"), f("XM2")) + self.dummy("XM2"))]),
+            ("nmos", [("vss", self.interleave(f("XM3"), f("XM4")))]),
+            ("nmos", [("vss", f("XR0") + self.interleave(f("XB5"), f("XB10")) + self.interleave(f("XB1"), f("XB2"))
+                       + self.interleave(f("XB6"), f("XB7")) + self.interleave(f("XB13"), f("XB14"))
+                       + self.interleave(f("XB18"), f("XB19")))]),
+            ("pmos", [(self.devices[self.key("XM5")]["pins"][3], f("XM5")),
+                      (self.devices[self.key("XM6")]["pins"][3], f("XM6"))]),
+            ("pmos", [("vdd", self.interleave(f("XM7"), f("XM8")))]),
+            ("pmos", [("vdd", self.interleave(f("XB3"), f("XB4")) + self.interleave(f("XB8"), f("XB9"))
+                       + self.interleave(f("XB11"), f("XB12")) + self.interleave(f("XB16"), f("XB17"))
+                       + self.interleave(f("XB15"), f("XB20")))]),
+        ]
+
+    def key(self, name):
+        return next(k for k in self.devices if k.upper().endswith("_" + name))
+
+    def slots(self, kind, groups):
+        """Fingers and taps of one row with x offsets; a tap leads every TAP_EVERY fingers of a well group."""
+        placed, x, wells = [], 0.0, []
+        tap = "ptap1" if kind == "nmos" else "ntap1"
+        for g, (bulk, fingers) in enumerate(groups):
+            if g:
+                x = snap(x + self.WELL_GAP)
+            start = x
+            for k, (name, device) in enumerate(fingers):
+                if k % self.TAP_EVERY == 0:
+                    placed.append({"tap": tap, "net": bulk, "x": x})
+                    x = snap(x + 1.0 + self.FINGER_GAP)
+                width = device["w"] / device["ng"]
+                cell = pcell("nmosHV" if kind == "nmos" else "pmosHV", w=snap(width), l=device["l"], ng=1)
+                active = bounds(cell, ACTIV)
+                placed.append({"cell": cell, "name": name, "x": x, "active": active, "l": device["l"],
+                               "d": device["pins"][0], "g": device["pins"][1], "s": device["pins"][2]})
+                x = snap(x + active[2] + self.FINGER_GAP)
+            placed.append({"tap": tap, "net": bulk, "x": x})
+            x = snap(x + 1.0)
+            wells.append((start, x, bulk))
+            x = snap(x + self.FINGER_GAP)
+        return placed, wells, x
+
+    def draw(self, cell, x0, y0, caps, forbidden=()):
+        rows = [(kind, *self.slots(kind, groups)) for kind, groups in self.rows()]
+        heights = [max(s["active"][3] for s in placed if "cell" in s) for _, placed, _, _ in rows]
+        width = max(end for _, _, _, end in rows)
+
+        # nets of each row, gates below and diffusion above
+        plan = []
+        for r, (kind, placed, wells, end) in enumerate(rows):
+            below = sorted({s["g"] for s in placed if "cell" in s}, key=self.net)
+            above = sorted({s[k] for s in placed if "cell" in s for k in ("d", "s")} |
+                           {s["net"] for s in placed if "tap" in s}, key=self.net)
+            if {"sump", "sumn"} <= set(below):
+                # a vss track between the summing nodes keeps their coupling off the pair's input
+                below = ["sumn", "vss", "sump"] + [n for n in below if n not in ("sump", "sumn", "vss")]
+            plan.append((below, above))
+
+        # fields: 0 below row 0, r between row r-1 and row r, last above the top row with the capacitor nets
+        cap_nets = sorted({c[k] for c in caps for k in ("top", "bottom")}, key=self.net)
+        field_nets = []
+        for r in range(len(rows) + 1):
+            lower = plan[r - 1][1] if r > 0 else []
+            upper = plan[r][0] if r < len(rows) else cap_nets
+            field_nets.append((lower, upper))
+
+        tracks = {}                          # (field, part, net) -> y
+        y = y0
+        row_y = []
+        for r in range(len(rows) + 1):
+            lower, upper = field_nets[r]
+            y += self.FIELD_GAP if r else 0.0
+            for net_name in lower:
+                tracks[(r, 0, net_name)] = snap(y)
+                y += PITCH
+            y += PITCH
+            for net_name in upper:
+                tracks[(r, 1, net_name)] = snap(y)
+                y += PITCH
+            if r < len(rows):
+                y = snap(y + 0.6 + 0.6)
+                row_y.append(y)
+                y += heights[r] + 0.6
+
+        ends = defaultdict(lambda: [math.inf, -math.inf])
+        for (field, part, name), y in tracks.items():
+            if name == "vss" and part == 1 and field < len(rows) and "sump" in plan[field][0]:
+                ends[(field, part, name)] = [x0, x0]
+
+        def to_track(key, x, y_from):
+            yt = tracks[key]
+            rect(cell, METAL2, x - WIRE / 2, min(y_from, yt), x + WIRE / 2, max(y_from, yt))
+            square(cell, METAL2, x, yt, PAD)
+            square(cell, VIA2, x, yt, VIA)
+            square(cell, METAL3, x, yt, PAD)
+            ends[key][0] = min(ends[key][0], x)
+            ends[key][1] = max(ends[key][1], x)
+
+        for r, (kind, placed, wells, end) in enumerate(rows):
+            yr = row_y[r]
+            for slot in placed:
+                x = x0 + slot["x"]
+                if "tap" in slot:
+                    cell.add(gdstk.Reference(pcell(slot["tap"], w=1.0, l=heights[r]), (x, yr)))
+                    ty = yr + heights[r] - 0.4
+                    stack(cell, x + 0.5, ty, 0, 1)
+                    to_track((r + 1, 0, slot["net"]), x + 0.5, ty)
+                    continue
+                cell.add(gdstk.Reference(slot["cell"], (x, yr)))
+                ax1, ay1 = slot["active"][2], slot["active"][3]
+                gx0, _, gx1, _ = bounds(slot["cell"], GATPOLY)
+                gc = x + (gx0 + gx1) / 2
+                rect(cell, GATPOLY, x + gx0, yr - 0.6, x + gx1, yr)
+                square(cell, CONT, gc, yr - 0.45, 0.16)
+                square(cell, METAL1, gc, yr - 0.45, 0.30)
+                square(cell, VIA1, gc, yr - 0.45, VIA)
+                square(cell, METAL2, gc, yr - 0.45, PAD)
+                to_track((r, 1, slot["g"]), gc, yr - 0.45)
+                for net_name, sx in ((slot["s"], x + 0.15), (slot["d"], x + ax1 - 0.15)):
+                    vy = yr + ay1 - 0.2
+                    stack(cell, sx, vy, 0, 1)
+                    to_track((r + 1, 0, net_name), sx, vy)
+
+            # wells and oxide
+            top_y = yr + heights[r]
+            rect(cell, TGO, x0 - 0.6, yr - 0.9, x0 + end + 0.6, top_y + 0.6)
+            if kind == "pmos":
+                for start, stop, _ in wells:
+                    rect(cell, NWELL, x0 + start - 0.62, yr - 0.75, x0 + stop + 0.62, top_y + 0.62)
+
+        # capacitors above the top field, plates dropped on Metal5 to their tracks
+        r_cap = len(rows)
+        foot = max(tracks.values()) + 1.5
+        buses = {c: tracks[(r_cap, 1, c)] for c in cap_nets}
+        x_cap = x0
+        for part in caps:
+            for net_name, x in cmfb_cap(cell, part, x_cap, foot, -1, buses):
+                key = (r_cap, 1, net_name)
+                ends[key][0] = min(ends[key][0], x)
+                ends[key][1] = max(ends[key][1], x)
+            x_cap += part["side"] + 2 * MIM_M5 + 3.0
+        cap_top = foot + TOPVIA_M5 / 2 + M5_SPACE + 0.1 + MIM_M5 + max(c["side"] for c in caps) + MIM_M5
+
+        # spines east of the rows, outputs and summing nodes at opposite ends of the group
+        present = {key[2] for key in tracks}
+        nets = sorted(present - set(self.FIRST + self.LAST), key=self.net)
+        nets = [n for n in self.FIRST if n in present] + nets + [n for n in self.LAST if n in present]
+        x_spine, x = {}, snap(x0 + max(width, x_cap - x0) + 2.0)
+        for name in nets:
+            # a spine that leaves the OTA must miss the risers and stacks of the switch rows
+            while any(abs(x - f) < PITCH + 0.1 for f in forbidden):
+                x = snap(x + 0.2)
+            x_spine[name] = x
+            x = snap(x + PITCH)
+        spans = {}
+        for (field, part, name), y in tracks.items():
+            if (field, part, name) not in ends:
+                continue
+            x = x_spine[name]
+            x_left = ends[(field, part, name)][0]
+            rect(cell, METAL3, x_left - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
+            square(cell, METAL3, x, y, PAD)
+            square(cell, VIA3, x, y, VIA)
+            square(cell, METAL4, x, y, PAD)
+            low, high = spans.get(name, (y, y))
+            spans[name] = (min(low, y), max(high, y))
+        for name, (low, high) in spans.items():
+            x = x_spine[name]
+            rect(cell, METAL4, x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2)
+        return {name: (x_spine[name], *spans[name]) for name in spans}, (x0, y0, max(x_spine.values()) + 1.0, cap_top)
+
+
+# ----------------------------------------------------------------------------
 # INT1
 # ----------------------------------------------------------------------------
-UNDRAWN     = ("XOTA_", "*> XOTA")
 EAST_JOIN   = ("cmfb", "vbias")
 BUNDLE_PITCH = 2.0
 BUS_GAP     = 3.0      # array edge to the TopMetal1 bus
@@ -771,6 +1008,7 @@ TM2_BUS     = 3.0
 TM2_STRIP   = 2.0
 TV2         = 0.9
 TV2_TM1     = 1.9
+OTA_CLEAR   = 5.0      # OTA to the north and south edges of the arrays
 
 
 def cmfb_cap(cell, part, x, foot, toward, buses):
@@ -890,6 +1128,7 @@ def build(out):
     # switch rows, south drawn in place and north as a mirror image
     clocks = net.CLOCKS.split() + [f"code{k}" for k in range(dsg.TRIM_BITS)]
     rows = {}
+    taken = []
     for side in ("south", "north"):
         sign = -1 if side == "south" else 1
         field = layout_nets[side]
@@ -913,7 +1152,7 @@ def build(out):
             foot_y = mirror - riser_rel
             rails = {k: mirror - v for k, v in rails_rel.items()}
             clock_y = {k: mirror - v for k, v in clock_rel.items()}
-        rows[side] = {"rails": rails, "clocks": clock_y, "x": x_row}
+        rows[side] = {"rails": rails, "clocks": clock_y, "x": x_row, "end": x_end}
 
         # risers to their buses
         for name, xs in risers.items():
@@ -931,12 +1170,14 @@ def build(out):
                         square(top, TOPMET1, x, yb, TV2_TM1)
                         square(top, TOPVIA2, x, yb, TV2)
                 extend((side, name), x)
+                taken.append(x)
 
         # common-mode capacitors east of the row, clear of its clock lines
         x_cap = x_end + 3.0
         for part in (part for part in cmfb if part["family"] == ("P" if side == "south" else "N")):
             for name, x in cmfb_cap(top, part, x_cap, foot_y, -sign, field["m3"]):
                 extend((side, name), x)
+                taken.append(x)
             x_cap += part["side"] + 2 * MIM_M5 + 3.0
 
     # nets that both rows need run up a bundle west of the arrays
@@ -971,9 +1212,58 @@ def build(out):
         rect(top, METAL4, x - WIRE / 2, min(ys), x + WIRE / 2, max(ys))
         pin(top, METAL4, x - WIRE / 2, min(ys), x + WIRE / 2, min(ys) + 1.0, name)
 
-    # the common-mode nets of the two halves join east of everything, away from the inputs
+    # OTA east of the main array, its spines carried to the buses of both fields
     x_ota = x_east + 10.0
-    x_join = max(max(x1 for _, x1 in reach.values()), x_ota) + 5.0
+    flat_text, _ = net.integrator_text(d.integrators[0], d.counts[0], d.unit, d.trim_unit, drawn=True)
+    devices = ota_devices(flat_text)
+    caps = [{"top": device["pins"][0], "bottom": device["pins"][1], "side": snap(device["w"])}
+            for device in devices.values() if device["model"] == "cap_cmim"]
+    ota = Ota(devices, "xota_")
+    # the pair's gate field sits midway between the summing-node buses, so sump and sumn run alike
+    probe, probe_box = ota.draw(gdstk.Cell("ota_probe"), x_ota, 0.0, caps, taken)
+    middle = (layout_nets["south"]["tm1"]["sumn"] + layout_nets["north"]["tm1"]["sump"]) / 2
+    base = snap(min(middle - probe["sump"][1], north_edge - OTA_CLEAR - probe_box[3]))
+    spines, ota_box = ota.draw(top, x_ota, max(base, OTA_CLEAR), caps, taken)
+    for name in ("sump", "sumn", "outp", "outn", "vss"):
+        x, low, high = spines[name]
+        for side in ("south", "north"):
+            field = layout_nets[side]
+            if name in field["tm1"]:
+                y, level = field["tm1"][name], 5
+            elif name in field["tm2"]:
+                y, level = field["tm2"][name], 6
+            elif name in field["m3"] and (name != "vss" or side == "south"):
+                y, level = field["m3"][name], 3
+            else:
+                continue
+            rect(top, METAL4, x - WIRE / 2, min(y, low), x + WIRE / 2, max(y, high))
+            stack(top, x, y, 2 if level == 3 else 3, min(level, 5))
+            if level == 6:
+                square(top, TOPMET1, x, y, TV2_TM1)
+                square(top, TOPVIA2, x, y, TV2)
+            extend((side, name), x)
+    for name in ("vrn", "vrp", "vbp", "ibias"):
+        x, low, high = spines[name]
+        pin(top, METAL4, x - WIRE / 2, high - WIRE / 2, x + WIRE / 2, high + WIRE / 2, name)
+
+    # the common-mode nets of the two halves join east of everything, away from the inputs
+    x_join = max(max(x1 for _, x1 in reach.values()), ota_box[2]) + 5.0
+
+    # cmfb and vdd leave the OTA on Metal3 jogs at the foot of their spines
+    x, low, _ = spines["cmfb"]
+    rect(top, METAL3, x, low - WIRE / 2, x_join, low + WIRE / 2)
+    stack(top, x_join, low, 2, 3)
+    # vdd drops in the gap between the main array and the OTA, onto the south rail drawn out to it
+    x, low, _ = spines["vdd"]
+    x_vdd = snap(x_east + 5.0)
+    while any(abs(x_vdd - f) < PITCH + 0.1 for f in taken):
+        x_vdd = snap(x_vdd + 0.2)
+    rail = rows["south"]["rails"]["vdd"]
+    rect(top, METAL1, rows["south"]["end"] - 0.3, rail - 0.3, x_vdd + 0.3, rail + 0.3)
+    rect(top, METAL3, x, low - WIRE / 2, x_vdd, low + WIRE / 2)
+    stack(top, x_vdd, low, 2, 3)
+    rect(top, METAL4, x_vdd - WIRE / 2, rail, x_vdd + WIRE / 2, low)
+    stack(top, x_vdd, rail, 0, 3)
     for k, name in enumerate(n for n in EAST_JOIN if n in shared):
         x = x_join + BUNDLE_PITCH * k
         ys = [layout_nets[side]["m3"][name] for side in ("south", "north")]
@@ -984,12 +1274,9 @@ def build(out):
         if name in ports:
             pin(top, METAL4, x - WIRE / 2, min(ys), x + WIRE / 2, min(ys) + 1.0, name)
 
-    # buses, with the summing nodes and outputs carried east to the OTA
-    to_ota = {"sumn", "sump", "outp", "outn"}
+    # buses, out to the OTA spines where they meet
     for (side, name), (x0, x1) in reach.items():
         field = layout_nets[side]
-        if name in to_ota:
-            x1 = x_ota
         if name in field["tm1"]:
             y, layer, width = field["tm1"][name], TOPMET1, TM1_BUS
         elif name in field["tm2"]:
@@ -1002,17 +1289,13 @@ def build(out):
             if name not in bundle:
                 pin(top, layer, right - 1.0, y - width / 2, right, y + width / 2, name)
 
-    ota = (x_ota, south_edge, x_ota + 120.0, north_edge)
-    top.add(gdstk.Label("OTA", ((ota[0] + ota[2]) / 2, (ota[1] + ota[3]) / 2), layer=TEXT[0], texttype=TEXT[1]))
-
     library.add(top, *top.dependencies(True))
     out.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(out / "int1.gds"))
     pins = sorted({label.text for label in top.labels if label.layer != TEXT[0]})
-    text, _ = net.integrator_text(d.integrators[0], d.counts[0], d.unit, d.trim_unit, drawn=True)
-    (out / "int1_drawn.spice").write_text(drawn_netlist(pins, text, UNDRAWN))
+    (out / "int1_drawn.spice").write_text(drawn_netlist(pins, flat_text))
     return {"main": (array_main, centroid_errors(columns_main)), "trim": (array_trim, centroid_errors(columns_trim)),
-            "ota": ota, "gates": sum(g.get("kind") != "trim" for g in gates),
+            "ota": ota_box, "gates": sum(g.get("kind") != "trim" for g in gates),
             "bits": sum(g.get("kind") == "trim" for g in gates), "cmfb": len(cmfb)}
 
 
@@ -1059,6 +1342,8 @@ def main(argv=None):
               f"{array.width:.1f} x {array.height:.1f} um, worst centroid offset {max(errors.values()):.3f} unit pitches")
     print(f"gates        {summary['gates']} transmission gates, {summary['bits']} trim bits, "
           f"{summary['cmfb']} CMFB capacitors")
+    x0, y0, x1, y1 = summary["ota"]
+    print(f"ota          {x1 - x0:.1f} x {y1 - y0:.1f} um at ({x0:.1f}, {y0:.1f})")
     print(f"written      {args.out / 'int1.gds'}, {args.out / 'tgate.gds'}")
 
 

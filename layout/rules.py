@@ -211,7 +211,7 @@ def main(argv=None):
     broken = figures["lu_b_distance_um"] > LU_B_LIMIT or any(
         value < 0 for name, value in figures.items() if name.endswith("margin_um"))
     print(f"rules_broken = {int(broken)}")
-    return 0
+    return 1 if broken else 0
 
 
 if __name__ == "__main__":

@@ -16,7 +16,7 @@ from parlad import design as dsg
 # ---------------------------------------------------------------- sizing inputs
 # Tail current of each OTA, set from the integrator step bench at ss_cold and
 # at the crossings (parlad.intstep), not from the estimate of parlad.sizing.
-TAIL_CURRENT = {"INT1": "220u", "INT2": "250u", "INT3": "250u", "INT4": "120u", "INT5": "340u"}
+TAIL_CURRENT = {"INT1": "220u", "INT2": "250u", "INT3": "250u", "INT4": "180u", "INT5": "340u"}
 TAIL_REASON = "step bench: residual error and slewing at ss_cold and the crossings"
 CMFB_CAPS = {"INT1": ("400f", "100f"), "INT2": ("400f", "100f"), "INT3": ("400f", "100f"),
              "INT4": ("400f", "100f"), "INT5": ("400f", "100f")}
@@ -33,7 +33,7 @@ WIRE_OUT = "50f"
 # mismatch draw, and the estimated wire loads give way to the extraction.
 # The project's own blocks inside them are typed out flat with numeric sizes,
 # because the LVS netlist carries no subcircuit parameters.
-DRAWN = set()
+DRAWN = {"INT1"}
 CIRCUITS = Path(__file__).resolve().parent.parent / "circuits"
 OWN_BLOCKS = ("ota", "cmfb", "tgate", "trimcap")
 

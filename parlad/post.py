@@ -20,7 +20,7 @@ from parlad import spice
 
 RATE = 4e6
 PERIOD = 1 / RATE
-RESPONSE_START = 3e-6      # bias and common-mode loops are up by then
+RESPONSE_START = 4.5e-6    # summing nodes within about 100 mV of vcmi by then
 RESPONSE_SAMPLES = 56
 # The tone builds up with the slowest poles of the band edges (radius 0.975,
 # about 10 us), and the output comes within 6% of its steady amplitude only

@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 from parlad import design as dsg
+from parlad import netlist as net
 
 CAP_AREA = 1.5e-15
 CAP_EDGE = 40e-18
@@ -50,7 +51,8 @@ def read(path):
     """
     caps, switches, ports = [], [], []
     branch = {}
-    for line in Path(path).read_text().splitlines():
+    # A drawn integrator is typed out flat, so its trim arrays and switches are read as instances again.
+    for line in net.unflatten(Path(path).read_text()).splitlines():
         if m := PORTS.match(line):
             ports = m.group(2).split()
         elif m := INSTANCE.match(line):

@@ -20,10 +20,10 @@ from parlad import spice
 
 LEVELS = ["int1", "int2", "int3", "int4", "int5", "parlad"]
 TONE_AMPLITUDE = 0.1    # V peak a side
-START = 2.5e-6          # first sample used: the gain read from 2 us on moved by at most 0.01 dB against 4 us
+START = 4.5e-6          # first sample used: summing nodes within about 100 mV of vcmi by then
 WINDOW = 20             # samples, one period of 200 kHz
 LEAD = 10               # samples ahead of the window for deflation
-CM_READ = 2.5e-6        # summing nodes read late in phi2 at the first sample
+CM_READ = 4.5e-6        # summing nodes read late in phi2 at the first sample
 NOMINAL_CODE = 15
 TRIM_VDD, TRIM_VDDD, TRIM_TEMP = 3.3, 1.2, 27.0   # the trim point of the specification
 

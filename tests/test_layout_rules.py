@@ -227,3 +227,31 @@ def test_drawn_int1_holds_kit_devices_only():
     assert models == {"sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim"}
     assert "{" not in text
     assert sum(words[0].startswith("XCFP_") for words in elements) == d.counts[0]["feedback"]
+
+
+def test_pair_order_is_near_common_centroid():
+    import int1
+    order = int1.Ota.common_centroid(["a"] * 11, ["b"] * 11)
+    places = {side: [k for k, name in enumerate(order) if name == side] for side in "ab"}
+    assert len(places["a"]) == len(places["b"]) == 11
+    assert abs(sum(places["a"]) - sum(places["b"])) <= 1
+
+
+def test_sizing_reads_the_flat_int1_like_the_hierarchical_one(tmp_path):
+    from parlad import design as dsg
+    from parlad import sizing
+    d = dsg.design()
+    integ, entry = d.integrators[0], d.counts[0]
+    views = {}
+    for drawn in (False, True):
+        text, _ = net.integrator_text(integ, entry, d.unit, d.trim_unit, drawn=drawn)
+        path = tmp_path / f"int1_{drawn}.spice"
+        path.write_text(text)
+        views[drawn] = sizing.read(path)
+    ports, caps, switches = views[True]
+    assert ports == views[False][0]
+    assert switches == views[False][2]
+    flat = {name: value for name, *_, value in caps}
+    for name, *_, value in views[False][1]:
+        # the drawn units carry more edge than one square of the same area
+        assert flat[name] == pytest.approx(value, rel=0.02)

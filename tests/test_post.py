@@ -60,7 +60,7 @@ def test_phase_edges_too_few_fails():
 
 def test_response_figures_from_file(tmp_path):
     d = dsg.design()
-    time, vin, vout = filter_record(17.3e-6, post.RESPONSE_TONES)
+    time, vin, vout = filter_record(18.8e-6, post.RESPONSE_TONES)
     idd = np.full_like(time, -1e-3)
     write_wave(tmp_path / "response.txt", [time, vin, vout, phase_clock(time), idd, np.zeros_like(time)])
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 12.5\n")
@@ -73,7 +73,7 @@ def test_response_figures_from_file(tmp_path):
 
 def test_response_with_slow_mode_is_well_determined(tmp_path):
     d = dsg.design()
-    time, vin, vout = filter_record(17.3e-6, post.RESPONSE_TONES, slow=0.02)
+    time, vin, vout = filter_record(18.8e-6, post.RESPONSE_TONES, slow=0.02)
     write_wave(tmp_path / "response.txt", [time, vin, vout, phase_clock(time), -np.ones_like(time) * 1e-3,
                                            np.zeros_like(time)])
     figures = post.response(tmp_path, 3.3, 1.2)
@@ -83,7 +83,7 @@ def test_response_with_slow_mode_is_well_determined(tmp_path):
 
 
 def test_response_sees_half_gain(tmp_path):
-    time, vin, vout = filter_record(17.3e-6, post.RESPONSE_TONES, gain=0.5)
+    time, vin, vout = filter_record(18.8e-6, post.RESPONSE_TONES, gain=0.5)
     write_wave(tmp_path / "response.txt", [time, vin, vout, phase_clock(time), -np.ones_like(time) * 1e-3,
                                            np.zeros_like(time)])
     figures = post.response(tmp_path, 3.3, 1.2)
@@ -151,7 +151,7 @@ def test_flat_clock_fails():
 
 
 def test_response_at_3v3_fails_at_a_3v0_corner(tmp_path, monkeypatch):
-    time, vin, vout = filter_record(17.3e-6, post.RESPONSE_TONES)
+    time, vin, vout = filter_record(18.8e-6, post.RESPONSE_TONES)
     write_wave(tmp_path / "response.txt", [time, vin, vout, phase_clock(time, 3.3), -np.ones_like(time) * 1e-3,
                                            np.zeros_like(time)])
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 12.5\n")

@@ -7,7 +7,9 @@ with the pole radius 0.9705 a sample. A whole-filter transient costs about
 CI run of 60 minutes on 8 cores.
 
 The free response is now removed instead of waited out. The response bench
-fits an ARX model of order 5 to the sampled input and output from 3 us on, and
-the THD and trim benches apply the designed denominator A(z) to the sampled
+fits an ARX model (order 6 with a drift term, see filter-fits-and-supply.md)
+to the sampled input and output from 3 us on, and the THD and trim benches
+fit the denominator A(z) from their own record and apply it to the sampled
 output, which cancels the free response, before they read the tones. The
-records are 13, 16 and twice 12 us.
+records are 17.3 us (response), 19.3 us (THD) and about 10.5 us for each trim
+run.
