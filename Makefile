@@ -49,7 +49,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	@for c in $(CONFIGS); do echo "== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c || exit 1; done
+	@status=0; for c in $(CONFIGS); do echo "== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c || status=1; done; exit $$status
 
 test: gmid check-netlists layout unit signoff
 

@@ -378,3 +378,131 @@ named in the README.
      - The clock figure came from a 2 pF bench load.
      - The clock bench is loaded with 0.9 pF a line.
      - The clock rows at every corner; ``idd_ua`` 139 uA at tt by hand.
+
+7. Crossings
+============
+
+Each block's shortest bench was run once outside CI at the crossings that
+the ranges allow, with ``python3 -m parlad.crossings BENCH`` (schematic, the
+header built as signoff builds a corner's). The crossings are ss at -40 C
+and 3.0 V with bcs passives (ss_cold_bcs), ff at 85 C and 3.0 V with wcs
+passives (ff_hot_wcs), ff at -40 C and 3.0 V with wcs passives (ff_cold_wcs)
+and ff at -40 C and 3.6 V with bcs passives (ff_cold_bcs). Every row below
+met its limit, so none was added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Figure
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - ff_cold_wcs
+     - ff_cold_bcs
+   * - clock gap, lead, window (ns)
+     - 4.33, 2.49, 117.5
+     - 4.63, 3.41, 116.3
+     - 3.66, 3.04, 117.8
+     - 2.79, 2.16, 119.6
+   * - clock rail excursion (mV)
+     - 92.0
+     - 80.0
+     - 83.2
+     - 111.2
+   * - trim span low, high, step (dB)
+     - -2.89, 2.29, 0.226
+     - -2.89, 2.29, 0.226
+     - -2.89, 2.29, 0.226
+     - -2.89, 2.29, 0.225
+   * - least phase margins dm, cm, boost (deg)
+     - 82.9, 85.3, 76.3
+     - 84.1, 85.1, 78.3
+     - 83.7, 85.1, 77.7
+     - 82.7, 85.8, 75.8
+   * - DC gain at 0 and +-0.8 V (dB)
+     - 106.2, 105.7
+     - 103.0, 101.1
+     - 107.6, 107.4
+     - 107.3, 106.4
+   * - pair VDS - VDSAT, tail (mV)
+     - 216, 397
+     - 221, 470
+     - 172, 346
+     - 192, 389
+   * - reference after 1 us and 1 ms ramps (uA)
+     - 10.28
+     - 9.58
+     - 7.23
+     - 9.81
+   * - bias rail excursion (mV)
+     - 0.4
+     - 13.5
+     - 2.5
+     - 0.4
+
+The trim-array runs at the crossings were made before the capacitors were
+scaled up (LSB 5.07 fF); the spans are ratios of the array and do not depend
+on the LSB. The stability and start-up figures were run by hand on the OTA
+and bias block of this revision. The integrator step bench at ff_cold_wcs is
+in section 8.
+
+8. Found while building the revision
+====================================
+
+Each fault below has a note in ``doc/failures/`` with its cause and fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Id
+     - Fault
+     - Fix and the run that shows it
+   * - B3
+     - VCM, a diode divider of about 120 k, was pumped by the left plates
+       from rest: 2.66 V at ss_cold in the step bench, where INT5 read
+       7077 ppm, and 85 mV low in the whole filter at tt.
+     - Class-AB followers copy the divider to VCM. The step bench at
+       ss_cold then read at most 157 ppm (``signoff sim ... intstep``,
+       by hand). VCM still sits 7.8 mV high at tt against the 5 mV of
+       vcm_shift, which stays pending (``vcm-shift.md``).
+   * - B4
+     - The summing nodes took about 4 us from rest to come within 100 mV of
+       vcmi (INT2 247 mV off at 3.0 us at tt), so the response and trim
+       records began with the input pair near triode.
+     - Records start at 4.5 us and the response record was lengthened to
+       18.8 us to keep its 56 samples; the summing nodes read 97.6 mV at
+       4.5 us at tt (response bench by hand).
+   * - B5
+     - The order-7 check fit of the response record disagrees with the
+       order-6 fit on transistor records: 0.35% and 0.14 dB at tt, 0.008%
+       and 0.011 dB at ss_cold.
+     - Not fixed; rows fit_f0_spread and fit_gain_spread stay pending.
+   * - B6
+     - The first cut of the INT1 layout put about 1.5 pF of wiring on each
+       summing node (tracks side by side over 240 um).
+     - Arrays dealt column by column with each half on its own side: sump
+       313 fF and sumn 344 fF in the extraction of the whole INT1, of which
+       about 0.7 fF a 50 fF unit is the unit cell's own fringe
+       (``layout-int1-*.md``).
+
+9. Drawn INT1
+=============
+
+``layout/int1.py`` draws INT1 with the kit's PCells, made one at a time, and
+its own wiring: the main capacitors as 50 fF unit cells in one
+common-centroid array for both halves with a ring of dummies, the trim
+arrays in their own group, bottom plates on the driven nets (R12), the
+switches, trim switches, CMFB and OTA in rows beside the arrays, and the
+clock lines around the arrays. ``parlad/netlist.py`` types the INT1
+schematic out flat with numeric sizes and one instance a unit, because LVS
+carries no subcircuit parameters. The configuration ``signoff/int1.toml``
+(kind analog) holds the step bench of INT1 alone on the extraction, and its
+planted fault removes the Via3 landings of the OTA's tracks, which LVS must
+catch. In the hand runs that led to this revision, the whole INT1 passed
+DRC with both kit decks, LVS with 1082 devices and 30 ports, and gave
+7597 fF of wiring; ``layout/rules.py`` read LU.b at 14.3 um (limit 20 um)
+and the least wide-metal margin at 0.16 um (Metal5). Not done: the output
+transistors XM5 and XM6 sit in separate wells and are not interdigitated,
+the summing-node runs are about 240 um long, and the two halves of the OTA
+are not mirrored.
