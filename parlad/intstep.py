@@ -30,6 +30,7 @@ import numpy as np
 from parlad import design as dsg
 from parlad import loops
 from parlad import measure as ms
+from parlad import netlist
 from parlad import post
 from parlad import sizing
 from parlad import spice
@@ -124,7 +125,7 @@ def output_loads(name, circuits="circuits"):
     switched = load["p1"] - load["p2"]
     wn = wp = 0.0
     for other in dsg.INTEGRATORS:
-        text = (Path(circuits) / f"{other.lower()}.spice").read_text()
+        text = netlist.unflatten((Path(circuits) / f"{other.lower()}.spice").read_text())
         for node, n_width, p_width in LOAD_SWITCH.findall(text):
             if node == f"{prefix}p":
                 wn += float(n_width)
