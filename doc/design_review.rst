@@ -235,7 +235,7 @@ The findings below were made on the whole filter of the first landing, its
 CI waveforms and the revised plan. Each row gives the fix and the test or run
 that covers it. Figures marked "by hand" come from ``signoff sim`` runs of one
 bench at one corner on the schematic; the others come from the CI rehearsal
-named in the README.
+of commit fcb6deb named in the README, with INT1 extracted from its layout.
 
 .. list-table::
    :header-rows: 1

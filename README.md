@@ -7,6 +7,12 @@ production test by a 5-bit trim code. Every analog device is an sg13_hv
 transistor, a cap_cmim capacitor or an rppd resistor, and the filter works
 from 3.0 to 3.6 V over -40 to 85 C.
 
+Every integrator uses a gain-boosted telescopic cascode OTA whose summing
+nodes sit at their own common mode vcmi (about 1.2 V), apart from the output
+common mode VCM = VDD/2. The right plates of the sampling capacitors idle on
+vcmi and the left plates on VCM, so no common-mode charge moves between
+phases. Both levels are driven by class-AB followers in the bias block.
+
 The filter is a fourth-order band-pass derived from a doubly terminated
 second-order LC ladder through the bilinear transform. The exact bilinear
 ladder is realised with forward and backward Euler integrators only, by
@@ -33,43 +39,49 @@ the level shifters of the trim code.
             +--------+           +--------+
 
  clk --> clkgen --> p1 p1b p2 p2b p1e p1eb p2e p2eb (all integrators)
- bias --> ibias1..5, vcm, vbias      code[4:0] (vddd) --> lvlshift --> trim array
+ bias --> ibias1..5, vcm, vcmi, vbias, vrn, vrp, vbp   code[4:0] (vddd) --> lvlshift --> trim array
 ```
 
 ## 2 Results
 
 Every row of the specification that concerns the transistors is judged by
-`signoff run signoff/parlad.toml` at tt, ss_cold, ss_hot and ff_hot, and the
-rows still unmet are listed with their figures in `signoff/pending`. Every
-figure below was printed by a bench of that command in the CI rehearsal of
-commit cc8b6f2 on a fresh clone (`.ci/run`, verdict SIGNOFF OPEN), on the
-schematic with estimated wire loads, at tt unless stated. Noise is an
-estimate from kT/C and OTA .noise and is labelled so.
+`signoff run signoff/parlad.toml` at tt, ss_cold, ss_hot and ff_hot, with
+INT1 simulated as the extraction of its layout, and INT1 alone by
+`signoff run signoff/int1.toml`. Rows still unmet are listed with their
+figures in `signoff/pending`. The figures below were printed by the benches
+of that command in the CI rehearsal of commit fcb6deb on a fresh
+clone (`.ci/run`; the commits after it change only the pending list and
+documents), at tt unless stated. Noise is an estimate from kT/C and OTA
+.noise and is labelled so.
 
 | row | figure | limit | bench that made it |
 |---|---|---|---|
-| f0 | 199.95 kHz (ss_cold 199.92, ss_hot 199.92, ff_hot 199.96) | 196 to 204 kHz | response, each corner |
-| f0_mc | 200.41, 200.68 and 198.98 kHz (samples 1 to 3) | 196 to 204 kHz | response, tt mismatch samples |
-| main_typ, main | -0.013 dB untrimmed at code 15 (ss_cold -0.046, ss_hot -0.037, ff_hot +0.035) | -1 to 1 dB, -2 to 2 dB | response, each corner |
-| gain_trimmed | +0.005 dB at tt, -0.041 dB at ss_cold, -0.035 dB at ss_hot, +0.053 dB at ff_hot, code 15 picked at 3.3 V and 27 C | -0.3 to 0.3 dB | trim, each corner |
-| gain_trimmed_mc | +0.009, +0.025 and -0.023 dB, code 15 each | -0.3 to 0.3 dB | trim, tt mismatch samples |
-| att100, att400 | 31.0 dB, 31.8 dB (every corner within 0.03 dB) | at least 28 dB | response, each corner |
-| thd | -94.9 dB with a window swing of 1.65 Vpp differential (ss_cold -84.2, ss_hot -84.2, ff_hot -107.1) | at most -60 dB | thd, each corner |
-| thd_mc | -100.3, -92.3 and -98.1 dB | at most -60 dB | thd, tt mismatch samples |
-| dr | 67.0 dB at 85 C (estimate: kT/C 167 uV, OTA 191 uV, 120 pF); least 66.8 dB at ff_hot | at least 68 dB | noise, each corner at 85 C; unmet, pending |
-| pm_dm, pm_cm, pm_boost | 75.4, 82.1, 67.9 deg, least over five OTAs and both phases (ss_cold 74.1, 81.4, 67.7) | at least 60 deg | stability, each corner |
-| startup_1us, startup_1ms | 9.88 uA (ss_cold 7.56, ss_hot 9.99, ff_hot 12.9) | at least 1 uA | startup, each corner |
-| power | 7.29 mW | at most 6 mW | response, tt; unmet, pending |
-| trim_low, trim_high, trim_step | -2.89 dB, +2.29 dB, 0.226 dB (the same at every corner) | at most -2, at least 2, at most 0.25 dB | trimarray, each corner, codes through the level shifters |
-| clock rows (project) | gap 4.4 ns, lead 2.8 ns, window 116.7 ns, rail excursion 93 mV (over the corners: gap 3.7 to 6.6 ns, lead 2.4 to 3.8 ns, rail 77 to 107 mV) | gap 2 to 8 ns, lead 2 to 4 ns, window at least 105 ns, rail at most 150 mV | clkgen, each corner |
-| start_cm_out, start_cm_in (project) | 1.9 mV, 2.8 mV (at most 4.1 and 4.8 mV at ss_hot) | at most 100 mV | response, each corner |
-| step_slew, step_error (project) | 48.1 ns (INT4), 41.7 ppm at ss_cold | at most 30 ns, at most 2000 ppm | intstep, ss_cold; slewing unmet, pending |
+| f0 | 200.60 kHz (ss_cold 200.19, ss_hot 200.45) | 196 to 204 kHz | response, each corner |
+| f0_mc | 200.28, 200.18 and 199.88 kHz (samples 1 to 3) | 196 to 204 kHz | response, tt mismatch samples |
+| main_typ, main | +0.28 dB untrimmed at code 15 (ss_cold +0.21, ss_hot +0.25) | -1 to 1 dB, -2 to 2 dB | response, each corner |
+| gain_trimmed | +0.04 dB at tt, +0.07 dB at ss_cold, +0.46 dB at ss_hot, -0.28 dB at ff_hot | -0.3 to 0.3 dB | trim, each corner; unmet at ss_hot, pending |
+| gain_trimmed_mc | -0.01, +0.05 and -0.34 dB (codes 15, 15, 8) | -0.3 to 0.3 dB | trim, tt mismatch samples; unmet on sample 3, pending |
+| att100, att400 | 31.2 dB, 31.8 dB | at least 28 dB | response, each corner |
+| thd | -83.5 dB over a window of 1.68 Vpp differential (ss_cold -82.9, ss_hot -83.0) | at most -60 dB | thd, each corner |
+| thd_mc | -85.7 and -84.9 dB (samples 1 and 2) | at most -60 dB | thd, tt mismatch samples |
+| dr | 69.0 dB at 85 C (estimate: kT/C 144 uV, OTA 139 uV, 155 pF); least 68.8 dB at ff_hot | at least 68 dB | noise, each corner at 85 C |
+| pm_dm, pm_cm, pm_boost | 83.6, 85.4, 77.4 deg, least over five OTAs and both phases (least over the corners 83.1, 84.9, 76.4) | at least 60 deg | stability, each corner |
+| startup_1us, startup_1ms | 9.88 uA (ss_cold 7.56, ss_hot 9.99, ff_hot 12.93) | at least 1 uA | startup, each corner |
+| power | 5.19 mW | at most 6 mW | response, tt |
+| int1_settling (int1) | at most 216 ppm, at ss_hot, on the extracted INT1 | at most 2000 ppm | int1step, each corner |
+| dc_gain, dc_gain_swing (project) | 106.5, 106.2 dB (least over the corners 98.1 and 94.9 at ss_hot) | at least 80 dB | stability, each corner |
+| pair_saturation, tail_headroom (project) | 213, 436 mV (least 187, 358 mV at ss_cold) | at least 0, 300 mV | stability, each corner |
+| start_cm_out, start_cm_in (project) | 11.4, 12.7 mV | at most 100 mV | response, each corner |
+| start_cm_in_record, trim_cm_in_start (project) | 105, 105 mV | at most 100 mV | response, trim; unmet, pending |
+| vcm_shift, vcm_ripple (project) | 7.7 mV, 8.4 mV (ss_cold 4.6, 8.0; ss_hot 6.2, 4.4) | within 5 mV, at most 10 mV | response; shift unmet, pending |
+| fit_f0_spread, fit_gain_spread (project) | 0.17 %, 0.067 dB (ss_hot 0.27 %, 0.068 dB) | at most 0.1 %, 0.05 dB | response; unmet, pending |
+| iref_band, start_inject, bias_rail (project) | 9.88 uA, 0.00001 nA, 19.3 mV | 5 to 16 uA, at most 10 nA, at most 150 mV | startup, each corner |
 
-In that rehearsal each whole-filter transient took 816 to 1146 s of CPU
-(printed as `cpu_s` by every whole-filter bench), no run needed a second
-attempt, and `.ci/run` took 2846 s (47 min) on 8 cores. The model, logic,
-flow and layout rows are not built yet and stand in `signoff/pending` with
-the other unmet rows.
+In that rehearsal each whole-filter transient took 920 to 1090 s of CPU
+(printed as `cpu_s`), against a budget of 700 s, because the extracted INT1
+and the longer response record (18.8 us) cost more than the telescopic OTA
+saved. The model, logic and flow rows are not built yet and stand in
+`signoff/pending` with the other unmet rows.
 
 ## 3 Use
 
@@ -77,17 +89,22 @@ Two commands do all the set-up and work on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make` | builds the gm/ID tables, runs the design script, checks the generated integrator netlists and simulates the whole filter at typical, then prints the table of rows |
+| `make` | builds the gm/ID tables, runs the design script, checks the generated integrator netlists, draws INT1 and simulates the whole filter at typical, then prints the table of rows |
 | `make test` | runs every unit test and `signoff run` on each configuration in `signoff/` |
 
 Further targets: `make design` prints the capacitor counts, spreads and ideal
 figures; `make sizing` prints the load, feedback factor and current of every
-OTA in each phase; `make netlists` writes the integrator netlists again.
+OTA in each phase; `make netlists` writes the integrator netlists again;
+`make layout` draws INT1 into `build/layout/int1.gds` and measures LU.b and
+the wide-metal spacing on it. `python3 -m parlad.crossings BENCH` runs one
+bench at the crossings of process, passives, supply and temperature that the
+corners leave out.
 
 ## 4 Tools
 
 The project needs ngspice, the IHP SG13G2 kit under `PDK_ROOT`, Python 3
-with NumPy and pytest, and `signoff`, the sign-off command installed on the
+with NumPy, pytest and gdstk, a Python with the klayout module (`PYTHON_EXE`)
+for the kit's PCells, and `signoff`, the sign-off command installed on the
 machine (read `signoff help`). The last line of `signoff run` is its verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`.
@@ -96,7 +113,8 @@ failed is listed in `signoff/pending`.
 
 | folder | contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block; `int1.spice` to `int5.spice` are written by `parlad/netlist.py` |
+| `circuits/` | one SPICE subcircuit a block; `int1.spice` to `int5.spice` are written by `parlad/netlist.py`, INT1 flat with one instance a drawn unit |
+| `layout/` | the INT1 drawing script, the PCell maker and the rule measurement |
 | `benches/` | ngspice decks of the benches |
 | `parlad/` | design, sizing and measurement code |
 | `signoff/` | the locked limits, the configuration and the pending list |

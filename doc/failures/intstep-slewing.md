@@ -48,3 +48,9 @@ these figures. The fix is to add the jump to the slewing charge in
 `parlad/sizing.py`, with the cold slew rate as measured, which raises the tail
 currents of INT2 and INT4, or to load their outputs so that the jump stays
 small.
+
+Attempt 2 (this revision, telescopic OTA). With INT4's tail raised from 120
+to 180 uA the step bench at ss_cold read a longest slewing time of 29.2 ns
+(INT2) and a largest error of 157 ppm, by hand on the schematic; the row is
+met there, with little margin, and its CI figure on the extracted INT1 is in
+the README.

@@ -26,3 +26,12 @@ Next attempt: an OTA that does not fold, a gain-boosted telescopic cascode,
 draws its tail current once and drops the folding sources from the noise. It
 needs the output common mode set apart from the summing node's, because the
 NMOS cascode stack leaves too little room below 1.65 V at 3.0 V supply.
+
+Attempt 2 (this revision). Every OTA is a gain-boosted telescopic cascode
+whose summing nodes sit at their own common mode vcmi (about 1.18 V at tt),
+with the right plates idling on vcmi and the left plates on vcm. One OTA
+draws 1.10 times its tail. With the capacitors scaled to 155 pF for the
+noise budget and tails of 220, 250, 250, 180 and 340 uA, the response bench
+at tt read 5.13 mW, and the noise bench at 85 C read 69.0 dB at tt and
+68.8 dB at ff_hot (OTA 139 uV, kT/C 144 uV), both by hand. Both rows are met;
+the CI figures are in the README.
