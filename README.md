@@ -56,7 +56,7 @@ documents), at tt unless stated. Noise is an estimate from kT/C and OTA
 
 | row | figure | limit | bench that made it |
 |---|---|---|---|
-| f0 | 200.60 kHz (ss_cold 200.19, ss_hot 200.45) | 196 to 204 kHz | response, each corner |
+| f0 | 200.60 kHz (ss_cold 200.19, ss_hot 200.45; not measured at ff_hot, where the transient stopped) | 196 to 204 kHz | response, each corner; pending at ff_hot |
 | f0_mc | 200.28, 200.18 and 199.88 kHz (samples 1 to 3) | 196 to 204 kHz | response, tt mismatch samples |
 | main_typ, main | +0.28 dB untrimmed at code 15 (ss_cold +0.21, ss_hot +0.25) | -1 to 1 dB, -2 to 2 dB | response, each corner |
 | gain_trimmed | +0.04 dB at tt, +0.07 dB at ss_cold, +0.46 dB at ss_hot, -0.28 dB at ff_hot | -0.3 to 0.3 dB | trim, each corner; unmet at ss_hot, pending |
@@ -80,7 +80,9 @@ documents), at tt unless stated. Noise is an estimate from kT/C and OTA
 In that rehearsal each whole-filter transient took 920 to 1090 s of CPU
 (printed as `cpu_s`), against a budget of 700 s, because the extracted INT1
 and the longer response record (18.8 us) cost more than the telescopic OTA
-saved. The model, logic and flow rows are not built yet and stand in
+saved. At ff_hot the response and THD transients stopped with "timestep too small"
+in every attempt, so their rows are unmeasured there and pending. The model,
+logic and flow rows are not built yet and stand in
 `signoff/pending` with the other unmet rows.
 
 ## 3 Use
