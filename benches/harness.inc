@@ -5,10 +5,12 @@
 
 * ---------------------------------------------------------------- supplies
 * The run starts with every capacitor empty (uic), so the reference, VCM
-* and every common-mode loop start up inside the run.
-VDD    vdd   0 {vdd}
-VDDD   vddd  0 {vddd}
-VINCM  incm  0 {vdd/2}
+* and every common-mode loop start up inside the run. The supplies rise in
+* 20 ns, ahead of the first clock edge: a step at time zero stops the run at
+* its first point at 85 C and 3.45 V or more.
+VDD    vdd   0 pwl(0 0 20n {vdd})
+VDDD   vddd  0 pwl(0 0 20n {vddd})
+VINCM  incm  0 pwl(0 0 20n {vdd/2})
 
 * ---------------------------------------------------------------- clock, 4 MHz, 500 ohm and a pad
 VCLK   clks  0 pulse(0 {vdd} 20n 1n 1n 124n 250n)

@@ -20,7 +20,7 @@ Parlad response: multitone transient of the whole filter
 .include benches/harness.inc
 
 * ---------------------------------------------------------------- multitone, 20 mV a tone a side
-* Eleven tones across the band, with spread phases, excite the ARX fit.
+* Eleven tones across the band, with spread phases, excite the fit.
 .param amp=20m
 VT1  sp  t1  sin(0 {amp} 100k  0 0 0)
 VT2  t1  t2  sin(0 {amp} 125k  0 0 33)
@@ -37,7 +37,7 @@ EN   sn  incm sp incm -1
 
 * KLU halves the factor and solve time of Sparse 1.3: 12% less CPU in a 2 us run at tt
 .options method=gear reltol=1e-3 itl4=60 klu
-.tran 2n 18.8u 0 5n uic
+.tran 2n 23.6u 0 5n uic
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(xdut.p1e) i(vdd) i(vddd) v(vdd) v(xdut.vcm) v(xdut.vcmi)
@@ -51,12 +51,12 @@ wrdata response.txt vid vod v(xdut.p1e) i(vdd) i(vddd)
 
 * ---------------------------------------------------------------- common modes
 * Read late in phi2, when every summing node has settled: at the start of
-* the fitted record (4.5 us) and at the last such instant (18.75 us).
+* the fitted record (5.5 us) and at the last such instant (23.45 us).
 * Outputs are held to VDD/2 and summing nodes to vcmi, so a shift of VCM
 * itself shows in cm_out_mv as well as in vcm_shift_mv.
 let half = v(vdd)[length(time) - 1] / 2
-let first = mean(time lt 4.5u) * length(time)
-let last = mean(time lt 18.75u) * length(time)
+let first = mean(time lt 5.5u) * length(time)
+let last = mean(time lt 23.45u) * length(time)
 let out = vector(5)
 let out[0] = (v(xdut.v1p)[last] + v(xdut.v1n)[last])/2 - half
 let out[1] = (v(xdut.vxp)[last] + v(xdut.vxn)[last])/2 - half
@@ -80,19 +80,19 @@ let cm_in_mv = 1000*vecmax(abs(in[5,9]))
 echo "cm_out_mv = $&cm_out_mv"
 echo "cm_in_start_mv = $&cm_in_start_mv"
 let start_mv = 1000*in[0,4]
-echo "int1 to int5 summing-node error at 4.5 us, mV: $&start_mv"
+echo "int1 to int5 summing-node error at 5.5 us, mV: $&start_mv"
 echo "cm_in_mv = $&cm_in_mv"
 
 * ---------------------------------------------------------------- VCM and vcmi over the record
 * The ripple is read where the plates sample it, late in each phase (110 ns
 * and 230 ns into every period), so the spikes of the switch edges, which
 * settle within the phase, are left out.
-meas tran vcm_mean avg v(xdut.vcm) from=4.5u to=18.75u
-let settled = vector(114)
+meas tran vcm_mean avg v(xdut.vcm) from=5.5u to=23.45u
+let settled = vector(144)
 let slot = 0
-while slot < 57
-  let late1 = mean(time lt (20n + (slot + 18)*250n + 110n)) * length(time)
-  let late2 = mean(time lt (20n + (slot + 17)*250n + 230n)) * length(time)
+while slot < 72
+  let late1 = mean(time lt (20n + (slot + 22)*250n + 110n)) * length(time)
+  let late2 = mean(time lt (20n + (slot + 21)*250n + 230n)) * length(time)
   let settled[2*slot] = v(xdut.vcm)[late1]
   let settled[2*slot+1] = v(xdut.vcm)[late2]
   let slot = slot + 1

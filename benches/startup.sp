@@ -48,6 +48,8 @@ IVCMI vcmi   0      pwl(0 0 {tdrive} 0 {tdrive+10n} 100u {tdrive+5u} 100u {tdriv
 .save v(xbias.osrc1) v(xbias.osrc2) v(xbias.osrc3) v(xbias.osrc4) v(xbias.osrc5)
 .save v(xbias.qsa) v(xbias.qga) v(xbias.qgr) v(xbias.qsb) v(xbias.qgc) v(xbias.qsc) v(xbias.qtail)
 .save v(xbias.qsn) v(xbias.pcg) v(xbias.pds1) v(xbias.prd) v(xbias.pss1) v(xbias.pbs1)
+.save v(xbias.vcmr) v(xbias.vcmset) v(xbias.veg) v(xbias.vet) v(xbias.ves1) v(xbias.ves2)
+.save v(xbias.vga) v(xbias.vgc) v(xbias.vsa) v(xbias.vsc)
 
 * ----------------------------------------------------------------------------
 * Runs
@@ -56,6 +58,7 @@ IVCMI vcmi   0      pwl(0 0 {tdrive} 0 {tdrive+10n} 100u {tdrive+5u} 100u {tdriv
 set nodes = ( vcm vcmi vbias vrn vrp vbp ibias1 ibias2 ibias3 ibias4 ibias5 )
 set inner = ( ngate pgate ncasc pcasc nsrc1 nsrc2 rdeg psrc1 psrc2 start pullup osrc1 osrc2 osrc3 )
 set inner = ( $inner osrc4 osrc5 qsa qga qgr qsb qgc qsc qtail qsn pcg pds1 prd pss1 pbs1 )
+set inner = ( $inner vcmr vcmset veg vet ves1 ves2 vga vgc vsa vsc )
 let rail = 0
 
 * ---- 1 us ramp

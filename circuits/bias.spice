@@ -97,20 +97,22 @@ XCBP  vdd    vbp    cap_cmim w=20u l=20u                           $ 0.6 pF
 * VCM
 * ----------------------------------------------------------------------------
 * Two equal PMOS diodes, each in its own well, split VDD in half at any
-* corner into vcmr. The divider alone has about 30 k of output resistance,
-* and from rest the left plates that it would feed pump charge one way until
-* VCM follows the outputs (2.66 V at ss_cold in the step bench), so vcmr is
-* copied to vcm by class-AB followers as vcmi is. The NMOS diode and the PMOS
-* diode carry the same 2.5 uA, so the divider sees only their mismatch.
-XMV1  vcmr   vcmr   vdd    vdd  sg13_hv_pmos w=2u   l=4u   ng=1  $ about 7.5 uA at tt: 30 k, so the replicas' mismatch moves vcmr little
+* corner into vcmr, which drives only gates.
+XMV1  vcmr   vcmr   vdd    vdd  sg13_hv_pmos w=2u   l=4u   ng=1  $ about 7.5 uA at tt: 30 k
 XMV2  vss    vss    vcmr   vcmr sg13_hv_pmos w=2u   l=4u   ng=1
 XCV1  vdd    vcmr   cap_cmim w=64u l=64u                         $ 6.15 pF a rail, presets vcmr at VDD/2
 XCV3  vcmr   vss    cap_cmim w=64u l=64u
 
+* Class-AB followers
+* From rest the left plates pump charge one way until VCM follows the
+* outputs, so vcm is driven by class-AB followers as vcmi is. Their replica
+* diodes meet at vcmset, which the error amplifier below moves until vcm
+* equals vcmr. Follower and replica run at different drain voltages, and
+* that alone put vcm 6 to 12 mV above vcmr.
 XVA1  vsa    pgate  vdd    vdd  sg13_hv_pmos w=7u      l=2u      ng=1  $ 2.5 uA, as XQB1
 XVA2  vga    pcasc  vsa    vdd  sg13_hv_pmos w=6u      l=1u      ng=1
-XVN   vga    vga    vcmr   vss  sg13_hv_nmos w=10u     l=0.45u   ng=1  $ follower replica, 0.25 uA/um
-XVD   vgc    vgc    vcmr   vcmr sg13_hv_pmos w=20u     l=0.4u    ng=2  $ follower replica, 0.125 uA/um, bulk on source
+XVN   vga    vga    vcmset vss  sg13_hv_nmos w=10u     l=0.45u   ng=1  $ follower replica, 0.25 uA/um
+XVD   vgc    vgc    vcmset vcmset sg13_hv_pmos w=20u   l=0.4u    ng=2  $ follower replica, 0.125 uA/um, bulk on source
 XVC1  vgc    ncasc  vsc    vss  sg13_hv_nmos w=2u      l=1u      ng=1  $ takes the 2.5 uA back out, as XQC1
 XVC2  vsc    ngate  vss    vss  sg13_hv_nmos w=4u      l=2u      ng=1
 XVON  vdd    vga    vcm    vss  sg13_hv_nmos w=40u     l=0.45u   ng=4  $ four times XVN: 10 uA at rest, so the plate packets settle within a phase
@@ -119,5 +121,19 @@ XCV2  vdd    vcm    cap_cmim w=64u l=64u                         $ 12.3 pF a rai
 XCV4  vcm    vss    cap_cmim w=64u l=64u
 XCV5  vdd    vcm    cap_cmim w=64u l=64u
 XCV6  vcm    vss    cap_cmim w=64u l=64u
+
+* Error amplifier
+* The PMOS pair compares vcm with vcmr. Its drains sit 1 V apart, so the pair
+* is made long for its gm/gds. The NMOS load copies M1 under M5, so both load
+* drains match.
+XVET  vet    pgate  vdd    vdd  sg13_hv_pmos w=7u      l=2u      ng=1  $ 2.5 uA tail, as XVA1
+XVEP1 veg    vcmr   vet    vet  sg13_hv_pmos w=20u     l=2u      ng=2  $ gm/ID 15, L 2u: 0.064 uA/um, gm/gds 2000 leaves 0.5 mV
+XVEP2 vcmset vcm    vet    vet  sg13_hv_pmos w=20u     l=2u      ng=2
+XVEC1 veg    ncasc  ves1   vss  sg13_hv_nmos w=1u      l=1u      ng=1  $ 1.25 uA/um, as M5
+XVEC2 vcmset ncasc  ves2   vss  sg13_hv_nmos w=1u      l=1u      ng=1
+XVEM1 ves1   veg    vss    vss  sg13_hv_nmos w=2u      l=2u      ng=1  $ 0.625 uA/um, as M1
+XVEM2 ves2   veg    vss    vss  sg13_hv_nmos w=2u      l=2u      ng=1
+XCE1  vdd    vcmset cap_cmim w=50u l=50u                         $ 3.75 pF a rail: 19 uS puts the loop at 400 kHz, well below the 5 MHz pole of vcm
+XCE2  vcmset vss    cap_cmim w=50u l=50u
 
 .ends bias

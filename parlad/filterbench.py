@@ -22,9 +22,11 @@ from parlad import post
 from parlad import spice
 
 LEVELS = ["int1", "int2", "int3", "int4", "int5", "parlad"]
-# A changed pivot threshold moves the stop as well as a shorter step does, at
-# no cost in speed, so those attempts come first.
-ATTEMPTS = [("5n", ""), ("5n", "pivrel=0.1"), ("5n", "pivrel=0.01"), ("5n", "pivrel=0.3"),
+# The first attempt doubles the truncation-error tolerance: on a 25 us record
+# at tt it moved no sample by more than 0.1 mV and f0 by 0.004 %, for about a
+# fifth less CPU. A changed pivot threshold moves a stop as well as a shorter
+# step does, at no cost in speed, so those retries come next.
+ATTEMPTS = [("5n", "trtol=14"), ("5n", ""), ("5n", "pivrel=0.1"), ("5n", "pivrel=0.01"), ("5n", "pivrel=0.3"),
             ("2n", ""), ("2n", "pivrel=0.1"), ("1n", ""), ("1n", "pivrel=0.1")]
 STOPPED = "Timestep too small"
 WAVES = {"response": "response.txt", "thd": "thd.txt"}

@@ -141,33 +141,120 @@ def thd_steady(samples, f, rate, denominator, length):
 
 
 # ---------------------------------------------------------------- response fit
-def arx_fit(inputs, outputs, order=5, skip=0, drift=0):
-    """Least-squares ARX model y(n) + sum a_k y(n-k) = sum b_k u(n-k) + p(n).
+def recursive_filter(b, a, x):
+    """y = B(q^-1) / A(q^-1) x from rest, with a[0] = 1."""
+    x = np.asarray(x, dtype=float)
+    y = np.zeros(len(x))
+    for n in range(len(x)):
+        acc = sum(b[k] * x[n - k] for k in range(min(len(b), n + 1)))
+        acc -= sum(a[k] * y[n - k] for k in range(1, min(len(a), n + 1)))
+        y[n] = acc
+    return y
 
-    p is a polynomial in n of degree drift (a constant for drift=0), which
-    takes up slow modes that the input does not excite. The record need not
-    reach steady state, because the free response is part of the model.
+
+def pole_polynomial(pairs):
+    """Monic A(q^-1) with the given poles and their conjugates."""
+    roots = []
+    for pole in pairs:
+        roots += [pole, np.conj(pole)]
+    return np.real(np.poly(roots))
+
+
+def _structured_columns(u, count, pairs, slow, taps, drift):
+    a = pole_polynomial(pairs)
+    filtered = recursive_filter([1.0], a, u)
+    lead = len(u) - count
+    columns = [filtered[lead - k:lead - k + count] for k in range(taps + 1)]
+    n = np.arange(count)
+    for pole in pairs:
+        mode = pole ** n
+        columns += [mode.real, mode.imag]
+    if slow is not None:
+        columns.append(slow ** n)
+    ramp = n / count
+    columns += [ramp ** k for k in range(drift + 1)]
+    return np.column_stack(columns), a
+
+
+# A slow mode nearer 1 than this merges with the constant column.
+SLOW_RADIUS_LIMIT = 0.998
+SLOW_RADIUS_START = 0.98
+
+
+def structured_fit(inputs, outputs, guess, taps=6, drift=0, slow=True, iterations=100):
+    """Output-error fit y(n) = B/A u(n) + free response of A + c r^n + p(n).
+
+    A holds the pole pairs started from guess (complex, upper half plane), and
+    nothing else, so no spare pole is left for the fit to place on errors of the
+    record. The slow mode c r^n and the polynomial p of degree drift take up
+    the settling of bias and common mode. inputs start len(inputs) -
+    len(outputs) samples ahead of outputs, at least taps of them, so that every
+    numerator tap sees real input. Returns b, a, the rms residual against the
+    largest output, and r (None without a slow mode).
     """
     u = np.asarray(inputs, dtype=float)
     y = np.asarray(outputs, dtype=float)
-    if len(u) != len(y):
-        raise MeasurementError("input and output records differ in length")
-    first = skip + order
-    rows = len(y) - first
-    unknowns = 2 * order + 2 + drift
-    if rows < 2 * unknowns:
-        raise MeasurementError(f"{rows} samples are too few for an order {order} fit")
-    columns = [u[first - k:len(u) - k] for k in range(order + 1)]
-    columns += [-y[first - k:len(y) - k] for k in range(1, order + 1)]
-    ramp = np.arange(rows) / rows
-    columns += [ramp ** k for k in range(drift + 1)]
-    matrix = np.column_stack(columns)
-    solution, *_ = np.linalg.lstsq(matrix, y[first:], rcond=None)
-    b = solution[:order + 1]
-    a = np.concatenate([[1.0], solution[order + 1:2 * order + 1]])
-    residual = y[first:] - matrix @ solution
-    scale = max(np.abs(y[first:]).max(), 1e-12)
-    return b, a, float(np.sqrt(np.mean(residual ** 2)) / scale)
+    count = len(y)
+    if len(u) < count + taps:
+        raise MeasurementError(f"the fit needs {taps} input samples ahead of the output record")
+    pairs = len(guess)
+    unknowns = 4 * pairs + taps + drift + 2 + (2 if slow else 0)
+    if count < 2 * unknowns:
+        raise MeasurementError(f"{count} samples are too few for {unknowns} unknowns")
+
+    def unpack(x):
+        poles = [x[2 * k] * np.exp(1j * x[2 * k + 1]) for k in range(pairs)]
+        return poles, (x[-1] if slow else None)
+
+    def residual(x):
+        poles, radius = unpack(x)
+        matrix, a = _structured_columns(u, count, poles, radius, taps, drift)
+        solution, *_ = np.linalg.lstsq(matrix, y, rcond=None)
+        return y - matrix @ solution, solution, a
+
+    def allowed(x):
+        poles, radius = unpack(x)
+        return all(abs(p) < 1 for p in poles) and (radius is None or 0 < radius <= SLOW_RADIUS_LIMIT)
+
+    x = []
+    for pole in guess:
+        x += [abs(pole), np.angle(pole)]
+    if slow:
+        x.append(SLOW_RADIUS_START)
+    x = np.array(x, dtype=float)
+    error, solution, a = residual(x)
+    cost = float(error @ error)
+
+    # Levenberg-Marquardt on the pole radii and angles
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((count, len(x)))
+        for k in range(len(x)):
+            step = np.zeros(len(x))
+            step[k] = 1e-7
+            jacobian[:, k] = (residual(x + step)[0] - error) / 1e-7
+        gradient = jacobian.T @ error
+        normal = jacobian.T @ jacobian
+        moved = False
+        while damping < 1e10:
+            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -gradient)
+            trial = x + step
+            if allowed(trial):
+                trial_error, trial_solution, trial_a = residual(trial)
+                trial_cost = float(trial_error @ trial_error)
+                if trial_cost < cost:
+                    x, error, solution, a, cost = trial, trial_error, trial_solution, trial_a, trial_cost
+                    damping = max(damping / 10, 1e-12)
+                    moved = True
+                    break
+            damping *= 10
+        if not moved or np.max(np.abs(step)) < 1e-12:
+            break
+    b = solution[:taps + 1]
+    if not (np.all(np.isfinite(b)) and np.all(np.isfinite(a))):
+        raise MeasurementError("the response fit is not finite")
+    scale = max(np.abs(y).max(), 1e-12)
+    return b, a, math.sqrt(cost / count) / scale, unpack(x)[1]
 
 
 def evaluate(b, a, freqs, rate):

@@ -15,13 +15,17 @@ from pathlib import Path
 
 import numpy as np
 
+from parlad import design as dsg
 from parlad import measure as ms
 from parlad import spice
 
 RATE = 4e6
 PERIOD = 1 / RATE
-RESPONSE_START = 4.5e-6    # summing nodes within about 100 mV of vcmi by then
-RESPONSE_SAMPLES = 56
+RESPONSE_START = 5.5e-6    # summing nodes within about 60 mV of vcmi by then
+# The band-edge pole pairs lie 35 kHz apart, so their beat takes 113 samples.
+# A record shorter than about half of it cannot tell the two pairs apart, and
+# a fraction of a microvolt of error then moves f0 by tenths of a percent.
+RESPONSE_SAMPLES = 72
 # The tone builds up with the slowest poles of the band edges (radius 0.975,
 # about 10 us), and the output comes within 6% of its steady amplitude only
 # after 14 us; the distortion is read there, over one period of 200 kHz, over
@@ -33,12 +37,15 @@ THD_SAMPLES = 20
 THD_FIT_HARMONICS = 3
 SAMPLE_LEAD = 0.5e-9
 SUPPLY_TOLERANCE = 0.02    # clock high level against the corner's VDD
-# The response is fitted with one mode more than the filter's five and a
-# quadratic drift, which take up the slow settling of bias and common mode.
-# The second estimate adds one mode more again.
-FIT_ORDER = 6
-FIT_DRIFT = 2
-CHECK_ORDER = 7
+# The response is fitted with the filter's own structure: its two pole pairs,
+# started from the design, the pole near z = 0.014 folded into the numerator,
+# one slow real mode and a constant for the settling of bias and common mode.
+# The check fit adds a numerator tap and a ramp, and the spread printed is how
+# far the two land apart.
+FIT_TAPS = 6
+FIT_DRIFT = 0
+CHECK_TAPS = 7
+CHECK_DRIFT = 1
 RESPONSE_TONES = [100e3, 125e3, 150e3, 175e3, 200e3, 225e3, 250e3, 275e3, 300e3, 350e3, 400e3]
 
 
@@ -96,17 +103,32 @@ def cpu_seconds(folder):
     return float(found[-1]) if found else None
 
 
-def response(folder, vdd, vddd):
-    time, data, instants = sampled(Path(folder) / "response.txt", 5, vdd, RESPONSE_START, RESPONSE_SAMPLES)
-    vin = ms.sample(time, data[0], instants)
-    vout = ms.sample(time, data[1], instants)
-    b, a, fit_error = ms.arx_fit(vin, vout, order=FIT_ORDER, drift=FIT_DRIFT)
+def design_pole_pairs():
+    """Band-edge poles of the designed filter, upper half plane."""
+    poles = dsg.poles(dsg.design().integrators)
+    return [p for p in poles if abs(p) > 0.5 and p.imag > 0]
+
+
+def response_estimate(vin, vout, guess, taps, drift):
+    b, a, fit_error, _ = ms.structured_fit(vin, vout, guess, taps=taps, drift=drift)
     f0, low, high = ms.band_centre(b, a, RATE)
     gains = ms.evaluate(b, a, [100e3, 200e3, 400e3], RATE)
     db = {f: 20 * math.log10(abs(g)) for f, g in zip([100e3, 200e3, 400e3], gains)}
-    b_check, a_check, _ = ms.arx_fit(vin, vout, order=CHECK_ORDER, drift=FIT_DRIFT)
-    f0_check = ms.band_centre(b_check, a_check, RATE)[0]
-    db_check = 20 * math.log10(abs(ms.evaluate(b_check, a_check, [200e3], RATE)[0]))
+    return {"f0": f0, "low": low, "high": high, "db": db, "error": fit_error}
+
+
+def response(folder, vdd, vddd):
+    # input from one period ahead of the record for every numerator tap
+    history = max(FIT_TAPS, CHECK_TAPS)
+    time, data, instants = sampled(Path(folder) / "response.txt", 5, vdd, RESPONSE_START - history * PERIOD,
+                                   RESPONSE_SAMPLES + history)
+    vin = ms.sample(time, data[0], instants)
+    vout = ms.sample(time, data[1], instants[history:])
+    instants = instants[history:]
+    guess = design_pole_pairs()
+    main = response_estimate(vin, vout, guess, FIT_TAPS, FIT_DRIFT)
+    check = response_estimate(vin, vout, guess, CHECK_TAPS, CHECK_DRIFT)
+    f0, low, high, db = main["f0"], main["low"], main["high"], main["db"]
     window = (time >= instants[0]) & (time <= instants[-1])
     idd = -np.trapezoid(data[3][window], time[window]) / (time[window][-1] - time[window][0])
     iddd = -np.trapezoid(data[4][window], time[window]) / (time[window][-1] - time[window][0])
@@ -117,9 +139,9 @@ def response(folder, vdd, vddd):
         "att100_db": db[200e3] - db[100e3],
         "att400_db": db[200e3] - db[400e3],
         "power_mw": (vdd * idd + vddd * iddd) * 1e3,
-        "fit_residual_pct": 100 * fit_error,
-        "fit_f0_spread_pct": 100 * abs(f0_check / f0 - 1),
-        "fit_gain_spread_db": abs(db_check - db[200e3]),
+        "fit_residual_pct": 100 * main["error"],
+        "fit_f0_spread_pct": 100 * abs(check["f0"] / f0 - 1),
+        "fit_gain_spread_db": abs(check["db"][200e3] - db[200e3]),
     }
     return figures
 

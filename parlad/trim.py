@@ -7,12 +7,16 @@ Both runs use the corner's process and the same mismatch sample. Prints
 gain_db (trimmed, at the corner), pick_db (untrimmed, at the trim point) and
 the code. The untrimmed gain at the corner is the response bench's passband_db.
 """
+import functools
 import math
 import os
 import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
+from parlad import design as dsg
 from parlad import filterbench
 from parlad import measure as ms
 from parlad import post
@@ -20,10 +24,16 @@ from parlad import spice
 
 LEVELS = ["int1", "int2", "int3", "int4", "int5", "parlad"]
 TONE_AMPLITUDE = 0.1    # V peak a side
-START = 4.5e-6          # first sample used: summing nodes within about 100 mV of vcmi by then
-WINDOW = 20             # samples, one period of 200 kHz
-LEAD = 10               # samples ahead of the window for deflation
-CM_READ = 4.5e-6        # summing nodes read late in phi2 at the first sample
+# The band-edge poles (radius 0.975, about 10 us) keep the free response at
+# a quarter of its first size at the end of the record, and a denominator
+# fitted from so short a record is ill conditioned (trim-regression.md). The
+# free modes are taken at the designed poles and fitted together with the
+# tone and a quadratic drift over every sample from START.
+START = 6.0e-6          # summing nodes within about 75 mV of vcmi by then at ss_hot
+STOP = 14.0e-6
+SAMPLES = 32            # phase edges from START to STOP
+DRIFT = 2               # degree of the drift polynomial
+CM_READ = START
 NOMINAL_CODE = 15
 TRIM_VDD, TRIM_VDDD, TRIM_TEMP = 3.3, 1.2, 27.0   # the trim point of the specification
 
@@ -77,17 +87,47 @@ def at_trim_point(header, vdd, vddd):
             and math.isclose(vddd, TRIM_VDDD))
 
 
+@functools.lru_cache(maxsize=1)
+def design_poles():
+    return tuple(complex(p) for p in dsg.poles(dsg.design().integrators))
+
+
+def steady_tone(samples, f, rate, poles=(), drift=0):
+    """Complex amplitude (peak) of the steady tone at f, fitted together with
+    the free modes of the given poles and a drift polynomial."""
+    samples = np.asarray(samples, dtype=float)
+    count = len(samples)
+    n = np.arange(count)
+    angle = 2 * math.pi * f / rate * n
+    columns = [np.cos(angle), np.sin(angle)]
+    columns += [(n / count) ** k for k in range(drift + 1)]
+    for pole in poles:
+        if abs(pole.imag) < 1e-9:
+            columns.append(pole.real ** n)
+        elif pole.imag > 0:
+            mode = pole ** n
+            columns += [mode.real, mode.imag]
+    if count < 2 * len(columns):
+        raise ms.MeasurementError(f"{count} samples are too few for {len(columns)} unknowns")
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
+    if not np.all(np.isfinite(solution)):
+        raise ms.MeasurementError("the tone fit is not finite")
+    return complex(solution[0], -solution[1])
+
+
 def tone_gain_db(folder, vdd):
-    """Gain of the steady 200 kHz tone, with the free response fitted from the record."""
+    """Gain of the steady 200 kHz tone, with the free response at the designed poles."""
     time, data = ms.read_columns(Path(folder) / "tone.txt", 3)
     post.check_supply(time, data[2], vdd, START)
-    edges = post.phase_edges(time, data[2], vdd / 2, START, WINDOW + LEAD)
+    edges = post.phase_edges(time, data[2], vdd / 2, START, SAMPLES)
     instants = edges - post.SAMPLE_LEAD
     vin = ms.sample(time, data[0], instants)
     vout = ms.sample(time, data[1], instants)
-    a = ms.tone_denominator(vout, [200e3], post.RATE)
-    out = ms.steady_tones(vout, [200e3], post.RATE, a, WINDOW)[0]
-    return 20 * math.log10(abs(out / ms.tone(vin[-WINDOW:], 200e3, post.RATE)))
+    out = steady_tone(vout, 200e3, post.RATE, design_poles(), DRIFT)
+    tone_in = steady_tone(vin, 200e3, post.RATE)
+    if abs(tone_in) == 0:
+        raise ms.MeasurementError("no input tone")
+    return 20 * math.log10(abs(out / tone_in))
 
 
 def run(folder, name, make_deck):
@@ -103,11 +143,10 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
-    stop = START + (WINDOW + LEAD + 2) * post.PERIOD
     try:
         pick_dir, pick_cpu, _ = run(folder, "pick", lambda step: filter_deck(
             "Parlad trim point: 3.3 V, 27 C, code 15", header, netlist, TRIM_VDD, TRIM_VDDD,
-            NOMINAL_CODE, stop, temp=TRIM_TEMP, attempt=step))
+            NOMINAL_CODE, STOP, temp=TRIM_TEMP, attempt=step))
         pick_db = tone_gain_db(pick_dir, 3.3)
         starts = {"pick": spice.figure((pick_dir / "run.log").read_text(), "cm_in_start_mv")}
         code = ms.pick_code(pick_db)
@@ -117,7 +156,7 @@ def main():
             gain_db, hold_cpu = pick_db, 0.0
         else:
             hold_dir, hold_cpu, _ = run(folder, "hold", lambda step: filter_deck(
-                f"Parlad trimmed at the corner: code {code}", header, netlist, vdd, vddd, code, stop,
+                f"Parlad trimmed at the corner: code {code}", header, netlist, vdd, vddd, code, STOP,
                 attempt=step))
             gain_db = tone_gain_db(hold_dir, vdd)
             starts["hold"] = spice.figure((hold_dir / "run.log").read_text(), "cm_in_start_mv")

@@ -140,43 +140,7 @@ def test_sample_outside_record_fails():
         ms.sample(t, t, [2e-6])
 
 
-# ---------------------------------------------------------------- identification from a short record
-TONES = [100e3, 125e3, 150e3, 175e3, 200e3, 225e3, 250e3, 275e3, 300e3, 350e3, 400e3]
-
-
-def multitone(n, rate=RATE):
-    t = np.arange(n) / rate
-    return sum(0.02 * np.sin(2 * math.pi * f * t + 0.37 * k * k) for k, f in enumerate(TONES))
-
-
-def test_arx_identifies_design_from_transient():
-    d = dsg.design()
-    u = multitone(120)
-    y = dsg.simulate(d.integrators, u, state=[0.1, -0.2, 0.05, 0.3, -0.1])[:, dsg.NODES.index("vo")] + 0.01
-    b, a, residual = ms.arx_fit(u, y, order=5)
-    assert residual < 1e-9
-    f0, low, high = ms.band_centre(b, a, RATE)
-    assert f0 == pytest.approx(d.rounded["f0_hz"], rel=1e-5)
-    gain = abs(ms.evaluate(b, a, [200e3], RATE)[0])
-    assert 20 * math.log10(gain) == pytest.approx(dsg.figures(d.integrators)["gain_db"], abs=1e-3)
-
-
-def test_arx_sees_doubled_gain():
-    d = dsg.design()
-    u = multitone(120)
-    y = dsg.simulate(d.integrators, u)[:, dsg.NODES.index("vo")]
-    b1, a1, _ = ms.arx_fit(u, y)
-    b2, a2, _ = ms.arx_fit(u, 2 * y)
-    g1 = abs(ms.evaluate(b1, a1, [200e3], RATE)[0])
-    g2 = abs(ms.evaluate(b2, a2, [200e3], RATE)[0])
-    assert g2 / g1 == pytest.approx(2.0, rel=1e-6)
-
-
-def test_arx_rejects_short_record():
-    with pytest.raises(ms.MeasurementError):
-        ms.arx_fit(np.ones(20), np.ones(20))
-
-
+# ---------------------------------------------------------------- steady tones from a short record
 def design_denominator():
     d = dsg.design()
     return np.real(np.poly(dsg.poles(d.integrators)))
@@ -215,7 +179,13 @@ def test_steady_tone_gain_and_sign():
     assert abs(inverted + exact) < 1e-3
 
 
-# ---------------------------------------------------------------- response fit with slow modes
+# ---------------------------------------------------------------- response fit
+HISTORY = 8
+TONES = [100e3, 125e3, 150e3, 175e3, 200e3, 225e3, 250e3, 275e3, 300e3, 350e3, 400e3]
+# tone phases of benches/response.sp, in degrees
+PHASES = [0, 33, 131, 295, 164, 98, 98, 164, 295, 131, 33]
+
+
 def moved(f0_scale=1.0, damping_scale=1.0):
     """The designed filter with its centre moved by f0_scale and its damping scaled."""
     import copy
@@ -229,59 +199,96 @@ def moved(f0_scale=1.0, damping_scale=1.0):
     return integrators
 
 
-def fitted(u, y, order=6):
-    b, a, residual = ms.arx_fit(u, y, order=order, drift=2)
+def design_pairs():
+    poles = dsg.poles(dsg.design().integrators)
+    return [p for p in poles if abs(p) > 0.5 and p.imag > 0]
+
+
+def response_record(integrators, slow=0.0, radius=0.99, count=72, start=18, noise=0.0):
+    """Input from HISTORY samples ahead of the output, as the response bench reads them."""
+    t = 0.119e-6 + np.arange(start + count) / RATE
+    u = sum(0.04 * np.sin(2 * math.pi * f * t + math.radians(p)) for f, p in zip(TONES, PHASES))
+    y = dsg.simulate(integrators, u)[:, dsg.NODES.index("vo")]
+    y = y + slow * radius ** np.arange(len(y)) + noise * np.random.default_rng(3).standard_normal(len(y))
+    return u[start - HISTORY:], y[start:]
+
+
+def fitted(u, y, **options):
+    b, a, residual, _ = ms.structured_fit(u, y, design_pairs(), **options)
     f0, _, _ = ms.band_centre(b, a, RATE)
     gain = 20 * math.log10(abs(ms.evaluate(b, a, [200e3], RATE)[0]))
     return f0, gain, residual
 
 
-def response_record(integrators, slow=0.0, radius=0.99, count=56):
-    u = multitone(count + 12)
-    y = dsg.simulate(integrators, u)[:, dsg.NODES.index("vo")]
-    y = y + slow * radius ** np.arange(len(y))
-    return u[12:], y[12:]
+def test_structured_fit_identifies_design():
+    d = dsg.design()
+    truth = dsg.figures(d.integrators)
+    f0, gain, residual = fitted(*response_record(d.integrators))
+    assert residual < 1e-9
+    assert f0 == pytest.approx(truth["f0_hz"], rel=1e-7)
+    assert gain == pytest.approx(truth["gain_db"], abs=1e-5)
 
 
 @pytest.mark.parametrize("slow,radius", [(0.02, 0.99), (0.05, 0.97), (0.1, 0.995)])
 def test_fit_holds_centre_with_slow_mode(slow, radius):
-    d = dsg.design()
-    truth = dsg.figures(d.integrators)
-    f0, gain, _ = fitted(*response_record(d.integrators, slow, radius))
-    assert f0 == pytest.approx(truth["f0_hz"], rel=1e-3)
-    assert gain == pytest.approx(truth["gain_db"], abs=0.02)
+    truth = dsg.figures(dsg.design().integrators)
+    f0, gain, _ = fitted(*response_record(dsg.design().integrators, slow, radius, noise=0.3e-6))
+    assert f0 == pytest.approx(truth["f0_hz"], rel=2e-4)
+    assert gain == pytest.approx(truth["gain_db"], abs=0.005)
 
 
-def test_order_five_fit_is_biased_by_slow_mode():
-    # the fit that the response bench used before: 0.07% and 0.1 dB off here
-    d = dsg.design()
-    truth = dsg.figures(d.integrators)
-    u, y = response_record(d.integrators, 0.02, 0.99)
-    b, a, _ = ms.arx_fit(u, y, order=5)
-    gain = 20 * math.log10(abs(ms.evaluate(b, a, [200e3], RATE)[0]))
-    assert abs(gain - truth["gain_db"]) > 0.05
+def test_short_record_leaves_centre_to_noise():
+    # 56 samples span less than half the beat of the two pole pairs
+    truth = dsg.figures(dsg.design().integrators)["f0_hz"]
+    errors = {}
+    for count in (56, 72):
+        f0, _, _ = fitted(*response_record(dsg.design().integrators, 0.02, 0.99, count=count, noise=0.3e-6))
+        errors[count] = abs(f0 / truth - 1)
+    assert errors[56] > 5e-4
+    assert errors[72] < 5e-5
 
 
 @pytest.mark.parametrize("scale", [1.02, 1 / 1.02])
 def test_fit_reports_moved_centre(scale):
     # feedback capacitors scaled by s move the centre by about 1/s
-    integrators = moved(f0_scale=scale)
+    integrators = moved(f0_scale=scale, damping_scale=0.9)
     truth = dsg.figures(integrators)["f0_hz"]
     assert abs(truth / dsg.design().rounded["f0_hz"] - 1) > 0.015
-    f0, _, _ = fitted(*response_record(integrators, 0.02, 0.99))
-    assert f0 == pytest.approx(truth, rel=1e-3)
+    f0, _, _ = fitted(*response_record(integrators, 0.02, 0.99, noise=0.3e-6))
+    assert f0 == pytest.approx(truth, rel=2e-4)
 
 
 def test_fit_sees_doubled_and_inverted_gain():
-    d = dsg.design()
-    u, y = response_record(d.integrators, 0.02, 0.99)
+    u, y = response_record(dsg.design().integrators, 0.02, 0.99)
     _, base, _ = fitted(u, y)
     _, doubled, _ = fitted(u, 2 * y)
-    assert doubled - base == pytest.approx(6.02, abs=0.01)
-    b, a, _ = ms.arx_fit(u, -y, order=6, drift=2)
-    b0, a0, _ = ms.arx_fit(u, y, order=6, drift=2)
+    assert doubled - base == pytest.approx(6.0206, abs=1e-4)
+    b, a, _, _ = ms.structured_fit(u, -y, design_pairs())
+    b0, a0, _, _ = ms.structured_fit(u, y, design_pairs())
     ratio = ms.evaluate(b, a, [200e3], RATE)[0] / ms.evaluate(b0, a0, [200e3], RATE)[0]
     assert abs(ratio + 1) < 1e-6
+
+
+def test_fit_reads_slow_mode_radius():
+    u, y = response_record(dsg.design().integrators, 0.02, 0.97)
+    _, _, _, radius = ms.structured_fit(u, y, design_pairs())
+    assert radius == pytest.approx(0.97, abs=1e-6)
+
+
+def test_fit_needs_input_ahead_and_enough_samples():
+    u, y = response_record(dsg.design().integrators)
+    with pytest.raises(ms.MeasurementError):
+        ms.structured_fit(u[HISTORY - 2:], y, design_pairs(), taps=6)
+    with pytest.raises(ms.MeasurementError):
+        ms.structured_fit(u[:HISTORY + 30], y[:30], design_pairs())
+
+
+def test_recursive_filter_known_answer():
+    impulse = np.zeros(6)
+    impulse[0] = 1.0
+    out = ms.recursive_filter([1.0, 1.0], [1.0, -0.5], impulse)
+    assert np.allclose(out, [1.0, 1.5, 0.75, 0.375, 0.1875, 0.09375])
+    assert np.allclose(ms.recursive_filter([2.0], [1.0], impulse), 2 * impulse)
 
 
 # ---------------------------------------------------------------- free response fitted from the record

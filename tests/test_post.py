@@ -12,6 +12,10 @@ from parlad import post
 
 RATE = 4e6
 STEP = 2.5e-9
+# tone phases of benches/response.sp, in degrees
+PHASES = [0, 33, 131, 295, 164, 98, 98, 164, 295, 131, 33]
+# the response record runs two periods past its last sample
+RESPONSE_STOP = post.RESPONSE_START + (post.RESPONSE_SAMPLES + 2) / RATE
 
 
 def write_wave(path, columns):
@@ -35,12 +39,13 @@ def held(samples, time):
     return samples[index]
 
 
-def filter_record(stop, tones, gain=1.0, slow=0.0):
+def filter_record(stop, tones, gain=1.0, slow=0.0, radius=0.99, noise=0.0, integrators=None):
     d = dsg.design()
     n = int(stop * RATE) + 2
     instants = 119e-9 + np.arange(n) / RATE
-    u = sum(0.04 * np.sin(2 * math.pi * f * instants + 0.3 * k) for k, f in enumerate(tones))
-    y = gain * dsg.simulate(d.integrators, u)[:, dsg.NODES.index("vo")] + slow * 0.99 ** np.arange(n)
+    u = sum(0.04 * np.sin(2 * math.pi * f * instants + math.radians(p)) for f, p in zip(tones, PHASES))
+    y = gain * dsg.simulate(integrators or d.integrators, u)[:, dsg.NODES.index("vo")] + slow * radius ** np.arange(n)
+    y = y + noise * np.random.default_rng(7).standard_normal(n)
     time = np.arange(0, stop - 1e-9, STEP) + 0.3e-9
     return time, held(u, time), held(y, time)
 
@@ -60,7 +65,7 @@ def test_phase_edges_too_few_fails():
 
 def test_response_figures_from_file(tmp_path):
     d = dsg.design()
-    time, vin, vout = filter_record(18.8e-6, post.RESPONSE_TONES)
+    time, vin, vout = filter_record(RESPONSE_STOP, post.RESPONSE_TONES)
     idd = np.full_like(time, -1e-3)
     write_wave(tmp_path / "response.txt", [time, vin, vout, phase_clock(time), idd, np.zeros_like(time)])
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 12.5\n")
@@ -71,19 +76,70 @@ def test_response_figures_from_file(tmp_path):
     assert figures["power_mw"] == pytest.approx(3.3, rel=1e-3)
 
 
-def test_response_with_slow_mode_is_well_determined(tmp_path):
-    d = dsg.design()
-    time, vin, vout = filter_record(18.8e-6, post.RESPONSE_TONES, slow=0.02)
+def response_figures(tmp_path, **record):
+    stop = post.RESPONSE_START + (post.RESPONSE_SAMPLES + 2) / RATE
+    time, vin, vout = filter_record(stop, post.RESPONSE_TONES, **record)
     write_wave(tmp_path / "response.txt", [time, vin, vout, phase_clock(time), -np.ones_like(time) * 1e-3,
                                            np.zeros_like(time)])
+    return post.response(tmp_path, 3.3, 1.2)
+
+
+@pytest.mark.parametrize("slow,radius", [(0.02, 0.99), (0.05, 0.97), (0.1, 0.995)])
+def test_response_with_slow_mode_is_well_determined(tmp_path, slow, radius):
+    # 0.3 uV of white noise, several times what the fit leaves in transistor records
+    d = dsg.design()
+    figures = response_figures(tmp_path, slow=slow, radius=radius, noise=0.3e-6)
+    assert figures["f0_khz"] == pytest.approx(d.rounded["f0_hz"] / 1e3, rel=2e-4)
+    assert figures["passband_db"] == pytest.approx(d.rounded["gain_db"], abs=0.01)
+    assert figures["att100_db"] == pytest.approx(d.rounded["att100_db"], abs=0.05)
+    assert figures["att400_db"] == pytest.approx(d.rounded["att400_db"], abs=0.02)
+    assert figures["fit_f0_spread_pct"] < 0.02 and figures["fit_gain_spread_db"] < 0.02
+
+
+@pytest.mark.parametrize("later", [0, 4])
+def test_response_start_can_move(tmp_path, monkeypatch, later):
+    d = dsg.design()
+    monkeypatch.setattr(post, "RESPONSE_START", post.RESPONSE_START + later / RATE)
+    figures = response_figures(tmp_path, slow=0.02, noise=0.3e-6)
+    assert figures["f0_khz"] == pytest.approx(d.rounded["f0_hz"] / 1e3, rel=2e-4)
+    assert figures["fit_f0_spread_pct"] < 0.02 and figures["fit_gain_spread_db"] < 0.01
+
+
+@pytest.mark.parametrize("scale", [1.02, 1 / 1.02])
+def test_response_reads_moved_centre(tmp_path, scale):
+    # feedback capacitors scaled by s move the centre by about 1/s
+    import copy
+    integrators = copy.deepcopy(dsg.design().integrators)
+    for integ in integrators:
+        integ.feedback *= scale
+    truth = dsg.figures(integrators)["f0_hz"]
+    assert abs(truth / dsg.design().rounded["f0_hz"] - 1) > 0.015
+    figures = response_figures(tmp_path, slow=0.02, integrators=integrators, noise=0.3e-6)
+    assert figures["f0_khz"] == pytest.approx(truth / 1e3, rel=2e-4)
+
+
+def test_response_spread_shows_unmodelled_modes(tmp_path):
+    # two slow modes where the fit has room for one move f0 by about 0.4%
+    time, vin, vout = filter_record(RESPONSE_STOP, post.RESPONSE_TONES, slow=0.05, radius=0.9)
+    extra = 0.05 * 0.97 ** np.clip(np.floor((time - 110e-9) * RATE), 0, None)
+    write_wave(tmp_path / "response.txt", [time, vin, vout + extra, phase_clock(time),
+                                           -np.ones_like(time) * 1e-3, np.zeros_like(time)])
     figures = post.response(tmp_path, 3.3, 1.2)
-    assert figures["f0_khz"] == pytest.approx(d.rounded["f0_hz"] / 1e3, rel=1e-3)
-    assert figures["passband_db"] == pytest.approx(d.rounded["gain_db"], abs=0.03)
-    assert figures["fit_f0_spread_pct"] < 0.1 and figures["fit_gain_spread_db"] < 0.05
+    assert abs(figures["f0_khz"] * 1e3 / dsg.design().rounded["f0_hz"] - 1) > 1e-3
+    assert figures["fit_f0_spread_pct"] > 0.1
+
+
+def test_response_needs_the_whole_record(tmp_path):
+    # an 18.8 us record holds too few samples after RESPONSE_START
+    time, vin, vout = filter_record(18.8e-6, post.RESPONSE_TONES)
+    write_wave(tmp_path / "response.txt", [time, vin, vout, phase_clock(time), -np.ones_like(time) * 1e-3,
+                                           np.zeros_like(time)])
+    with pytest.raises(ms.MeasurementError):
+        post.response(tmp_path, 3.3, 1.2)
 
 
 def test_response_sees_half_gain(tmp_path):
-    time, vin, vout = filter_record(18.8e-6, post.RESPONSE_TONES, gain=0.5)
+    time, vin, vout = filter_record(RESPONSE_STOP, post.RESPONSE_TONES, gain=0.5)
     write_wave(tmp_path / "response.txt", [time, vin, vout, phase_clock(time), -np.ones_like(time) * 1e-3,
                                            np.zeros_like(time)])
     figures = post.response(tmp_path, 3.3, 1.2)
@@ -151,7 +207,7 @@ def test_flat_clock_fails():
 
 
 def test_response_at_3v3_fails_at_a_3v0_corner(tmp_path, monkeypatch):
-    time, vin, vout = filter_record(18.8e-6, post.RESPONSE_TONES)
+    time, vin, vout = filter_record(RESPONSE_STOP, post.RESPONSE_TONES)
     write_wave(tmp_path / "response.txt", [time, vin, vout, phase_clock(time, 3.3), -np.ones_like(time) * 1e-3,
                                            np.zeros_like(time)])
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 12.5\n")
