@@ -248,20 +248,27 @@ of commit fcb6deb named in the README, with INT1 extracted from its layout.
    * - R1
      - The order-5 ARX fit was poorly determined at mismatch samples (orders 5
        and 6 of one record 0.1% and 0.2 dB apart).
-     - Order 6 with a quadratic drift term on the same 56 samples; an order-7
-       fit of the same samples is the second estimate.
-     - ``tests/test_measure.py::test_fit_holds_centre_with_slow_mode`` and
-       ``test_order_five_fit_is_biased_by_slow_mode``; project rows
+     - The record holds 72 samples from 5.5 us, and the fit has the
+       filter's own structure: its two pole pairs, started from the design,
+       one slow real mode and a constant. A check fit with one numerator tap
+       and a ramp more is the second estimate (section 10, C2).
+     - ``tests/test_measure.py::test_fit_holds_centre_with_slow_mode``,
+       ``tests/test_post.py::test_response_with_slow_mode_is_well_determined``
+       and ``test_response_spread_shows_unmodelled_modes``; project rows
        fit_f0_spread (0.1%) and fit_gain_spread (0.05 dB) at every corner.
    * - R2
      - The trim bench removed the free response with the designed
        denominator, which reads a moved filter 0.04 to 0.08 dB off.
-     - The denominator is fitted from the record itself (tone and constant
-       in the model); the THD reading uses the same fit with its second and
-       third harmonics.
-     - ``tests/test_trim.py::test_tone_gain_of_moved_filter`` (centre 1% low,
-       radii moved: error below 1e-9 dB) and ``test_tone_gain_scales``;
-       ``tests/test_measure.py::test_thd_with_fitted_poles``.
+     - First the denominator was fitted from the trim record, which proved
+       ill conditioned on transistor records (section 10, C3). The trim
+       reading now fits the tone, the free modes at the designed poles and a
+       quadratic drift from 6.0 us to 14 us. The THD reading keeps the
+       fitted denominator with its second and third harmonics.
+     - ``tests/test_trim.py``: codes 0 to 31 within 0.01 dB, every pole
+       0.3 to 0.5 kHz off within 0.03 dB, a transistor record within
+       0.02 dB of its 30 us reading. ``test_tone_gain_of_moved_filter``
+       (centre 1% low, radii moved, 0.01 dB) is a listed miss: it reads
+       0.21 dB off. ``tests/test_measure.py::test_thd_with_fitted_poles``.
    * - R3
      - A bias node stopped the step bench with "timestep too small".
      - Bias nodes held within the rails.
@@ -324,7 +331,8 @@ of commit fcb6deb named in the README, with INT1 extracted from its layout.
        ideal copy of VCM.
      - Outputs read against VDD/2 and summing nodes against vcmi; the ideal
        copy removed. The shift was real (section 8, B3), so VCM is now
-       buffered by class-AB followers.
+       buffered by class-AB followers held to the divider by an error
+       amplifier (section 10, C4).
      - Project rows vcm_shift (5 mV) and vcm_ripple (10 mV, read late in
        each phase), start_cm_out and start_cm_in.
    * - R12
@@ -464,20 +472,21 @@ Each fault below has a note in ``doc/failures/`` with its cause and fix.
        7077 ppm, and 85 mV low in the whole filter at tt.
      - Class-AB followers copy the divider to VCM. The step bench at
        ss_cold then read at most 157 ppm (``signoff sim ... intstep``,
-       by hand). VCM still sits 7.8 mV high at tt against the 5 mV of
-       vcm_shift, which stays pending (``vcm-shift.md``).
+       by hand). The followers' own offset then left VCM 7.7 mV high at tt,
+       which section 10 (C4) removes.
    * - B4
      - The summing nodes took about 4 us from rest to come within 100 mV of
        vcmi (INT2 247 mV off at 3.0 us at tt), so the response and trim
        records began with the input pair near triode.
      - Records start at 4.5 us and the response record was lengthened to
        18.8 us to keep its 56 samples; the summing nodes read 97.6 mV at
-       4.5 us at tt (response bench by hand).
+       4.5 us at tt (response bench by hand). Moved again in section 10
+       (C5).
    * - B5
      - The order-7 check fit of the response record disagrees with the
        order-6 fit on transistor records: 0.35% and 0.14 dB at tt, 0.008%
        and 0.011 dB at ss_cold.
-     - Not fixed; rows fit_f0_spread and fit_gain_spread stay pending.
+     - Fixed in section 10 (C2).
    * - B6
      - The first cut of the INT1 layout put about 1.5 pF of wiring on each
        summing node (tracks side by side over 240 um).
@@ -506,3 +515,93 @@ and the least wide-metal margin at 0.16 um (Metal5). Not done: the output
 transistors XM5 and XM6 sit in separate wells and are not interdigitated,
 the summing-node runs are about 240 um long, and the two halves of the OTA
 are not mirrored.
+
+10. Closing the corners
+=======================
+
+The faults below were found on the CI rehearsal of commit fcb6deb and its
+records. Figures marked "by hand" come from ``signoff sim`` runs of one bench
+at one corner with INT1 extracted, on the circuits and benches of commit
+426124c unless stated. The CI rehearsal of that commit met every row that
+these findings touch, with the figures given in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - Every whole-filter transient at ff_hot stopped at its first time point
+       (2.5 ps) after more than 800 Newton iterations. The supplies stepped
+       from zero at time zero, and the stop came back at 85 C with VDD of
+       3.45 V or more.
+     - The supplies and the input common mode of the harness rise in 20 ns,
+       ahead of the first clock edge (``ff-hot-timestep.md``).
+     - Every row of the response and THD benches at ff_hot. By hand: f0
+       200.17 kHz, passband +0.28 dB, THD -105.1 dB over 1.70 Vpp (THD on
+       the bias block of fcb6deb).
+   * - C2
+     - The response fit of 56 samples could not tell the two band-edge pole
+       pairs apart (their beat takes 113 samples): orders 6 and 7 landed
+       0.17 to 0.31% and up to 0.31 dB apart, and the tt figures were 0.22%
+       high in f0.
+     - Fit with the filter's own structure over 72 samples
+       (``filter-fits-and-supply.md``), the response deck run to 23.6 us.
+     - Project rows fit_f0_spread and fit_gain_spread. By hand: 0.0010%
+       and 0.0005 dB at tt, 0.0004% and 0.0003 dB at ss_hot, 0.005% and
+       0.004 dB at ff_hot.
+   * - C3
+     - The trim reading fitted a fifth-order denominator to 30 samples from
+       4.5 us, where the free response is still 60% of the tone. It read
+       +1.21 dB on tt_sample_3, whose true gain is +0.24 dB, and picked
+       code 8.
+     - Free modes at the designed poles, tone and drift fitted together
+       from 6.0 us to 14 us (``trim-regression.md``). Code 14 is now picked
+       at every tt sample, because the extracted filter reads +0.24 dB at
+       code 15.
+     - Rows gain_trimmed and gain_trimmed_mc. By hand, first sample at
+       5.0 us and without the trtol of C6: +0.073 to +0.081 dB at tt and
+       its samples, +0.048 dB at ss_hot.
+   * - C4
+     - The class-AB followers of VCM ran with about 1.6 V across their
+       output devices and only a VGS across their replicas, which put VCM
+       5.8 to 11.8 mV above the divider.
+     - An error amplifier of 2.5 uA drives the replicas' common node until
+       VCM equals the divider (``vcm-shift.md``). A 20 uA load step on VCM
+       recovers within 1 mV in 1 to 2 us with no overshoot (scratch deck of
+       the bias block alone).
+     - Project row vcm_shift. By hand: -0.32 mV at tt, 0.17 mV at ss_hot,
+       0.08 mV at ff_hot. The amplifier's loop has no row of its own. On
+       the three mismatch samples of the CI rehearsal of 426124c, where the
+       row is not judged, VCM read -6.6, -3.7 and -10.9 mV: the amplifier's
+       offset is not yet sized down (``vcm-shift.md``).
+   * - C5
+     - With the supplies rising in 20 ns, the summing nodes at ss_hot read
+       150 mV off vcmi at 4.5 us.
+     - The response record starts at 5.5 us and the trim reading at 6.0 us
+       (``summing-node-start.md``).
+     - Project rows start_cm_in_record and trim_cm_in_start. By hand:
+       30.1 mV at tt, 82.9 mV at ss_hot and 27.7 mV at ff_hot at 5.5 us;
+       73.8 mV at ss_hot at 6.0 us in a short hold deck of the trim bench.
+   * - C6
+     - The longer response record and a hold run at every corner would take
+       the CI run well past 60 minutes.
+     - The first attempt of every whole-filter transient doubles the
+       truncation-error tolerance (trtol 14). On a 25 us record at tt no
+       sample moved by more than 0.1 mV, f0 moved by 0.004% and the
+       passband by 0.002 dB; on the THD record at tt the THD moved from
+       -83.55 to -83.61 dB.
+     - The CPU time of every whole-filter bench (cpu_s). The retries keep
+       the default tolerance. In the CI rehearsal of 426124c three of the
+       eight THD runs and one trim run stopped in the first attempt (at
+       2.3, 12.5, 18.8 and 4.3 us) and ran again, and the CI run took
+       4458 s. Not fixed: the THD bench should start at the default
+       tolerance.
+   * - C7
+     - The new nodes of the VCM path were outside the start-up bench's rail
+       check.
+     - They are saved and checked with the other inner nodes.
+     - Project row bias_rail. By hand: 16.4 mV at tt, 17.8 mV at ff_hot.

@@ -87,6 +87,24 @@ def test_tone_gain_with_moved_poles(tmp_path):
     assert trim.tone_gain_db(tmp_path, 3.3) == pytest.approx(exact_db(integrators), abs=0.03)
 
 
+def moved_filter():
+    """Centre 1% low and pole radii moved, as a corner or mismatch sample could."""
+    integrators = trimmed_filter(code=dsg.TRIM_NOMINAL, feedback=1.01)
+    for integ in integrators:
+        for branch in integ.branches:
+            if branch.kind == "damping":
+                branch.value *= 0.8
+    return integrators
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the reading takes the designed poles, so a centre "
+                                       "1% low with moved radii reads about 0.2 dB off (trim-regression.md)")
+def test_tone_gain_of_moved_filter(tmp_path):
+    integrators = moved_filter()
+    write_tone(tmp_path, integrators)
+    assert trim.tone_gain_db(tmp_path, 3.3) == pytest.approx(exact_db(integrators), abs=0.01)
+
+
 @pytest.mark.parametrize("radius,amplitude", [(0.99, 5e-3), (0.95, 5e-3), (0.86, 2e-2)])
 def test_tone_gain_with_slow_extra_mode(tmp_path, radius, amplitude):
     # A mode outside the design (offset settling, common mode leaking into

@@ -13,3 +13,9 @@ fit the denominator A(z) from their own record and apply it to the sampled
 output, which cancels the free response, before they read the tones. The
 records are 17.3 us (response), 19.3 us (THD) and about 10.5 us for each trim
 run.
+
+The fits that remove the free response have since changed
+(filter-fits-and-supply.md, trim-regression.md). The response bench now fits
+the filter's own poles over 72 samples from 5.5 us and runs to 23.6 us, the
+trim bench fits the tone with the free modes at the designed poles from
+6.0 us and runs to 14 us, and the THD bench still runs to 19.3 us.

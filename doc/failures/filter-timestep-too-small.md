@@ -35,3 +35,14 @@ the fix, trapezoidal integration or a looser truncation-error tolerance (trtol
 20) still stopped, at the start-up or after a few microseconds, so the benches
 keep gear integration with the default tolerance. They keep their retry with
 other step control as a safety net and print the number of retries.
+
+Since commit 426124c the first attempt of every whole-filter transient runs
+with the truncation-error tolerance doubled (trtol 14), which saved 10 to
+30 % of CPU in hand runs at tt. In the CI rehearsal of that commit, three of
+the eight THD runs (ss_cold, tt_sample_2, tt_sample_3) stopped in that
+attempt, at 2.3, 12.5 and 18.8 us, reported at node clk or code1, and one
+trim run stopped at 4.3 us. Each ran through on the retry at the default
+tolerance, but a stop late in a THD run costs almost a whole run: the two
+late ones took 1682 and 1930 s of CPU in all. None of the response runs
+stopped. The THD bench, whose full-swing record is the stiffest, should go
+back to the default tolerance in its first attempt.

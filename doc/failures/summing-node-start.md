@@ -17,3 +17,21 @@ start_cm_in_record and trim_cm_in_start. A later start again costs CPU in
 every whole-filter run. A start-up aid that presets the summing-node common
 mode without touching the differential charge, or a larger switched share in
 INT2, is the next attempt.
+
+## Attempt 2: records started later
+
+With the supplies rising in 20 ns (ff-hot-timestep.md) the start-up of the
+summing nodes changed. At ss_hot they read 150 mV off vcmi at 4.5 us (INT4
+and INT5 the worst), where the CI rehearsal of fcb6deb had read 59 mV with the
+supplies stepped at time zero. Short hold decks of the trim bench at code 14
+read 150.0, 116.8, 93.5 and 73.8 mV at 4.5, 5.0, 5.5 and 6.0 us at ss_hot,
+and 104.9, 79.1, 59.3 and 44.9 mV at ss_cold, a fall of about 0.87 a period.
+
+The response record now starts at 5.5 us and the trim reading at 6.0 us.
+The response fit needs 72 samples (filter-fits-and-supply.md), so the
+response deck runs to 23.6 us, and the trim deck still ends at 14 us. The
+response bench then read 30.1 mV at tt, 82.9 mV at ss_hot and 27.7 mV at
+ff_hot at the start of its record (`signoff sim` of the response bench by
+hand, on the circuits and benches of commit 426124c). A start-up aid that presets the summing-node
+common mode was not built. It would let the records start earlier and save
+about 50 s of CPU a microsecond in every whole-filter run.

@@ -125,3 +125,18 @@ below. The bench was not rerun with START at 6.0 us.
 |------------------|----------|----------|---------|---------|
 | ss_hot           | 150.0 mV | 116.8 mV | 93.5 mV | 73.8 mV |
 | ss_cold          | 104.9 mV | 79.1 mV  | 59.3 mV | 44.9 mV |
+
+## 5 Open
+
+The reading now starts at 6.0 us. The unit test of the earlier reading, with
+the centre 1% low and the damping of the ideal model cut to 0.8, is kept as a
+listed miss: the designed poles read that filter 0.21 dB off, against
+0.01 dB. The corners and samples run so far lie within 0.1 kHz of the
+design, where the error is below 0.01 dB, and the response bench reports
+f0 within 0.02% of the design at tt, ss_hot and ff_hot (by hand). A fit that also frees a common frequency scale and a common radius scale
+of the designed pole pairs was tried offline on the same ideal records. It
+read that filter 0.12 dB off, a filter with every feedback 1% low 0.05 dB
+off, and the record with a slow mode at radius 0.86 0.04 dB off (0.01 dB
+with the designed poles), so it was not taken. A longer record, which lets
+the free response decay, remains the plain remedy, at about 50 s of CPU a
+microsecond in each of the fourteen trim runs.

@@ -97,3 +97,13 @@ at tt, ss_cold and ff_hot. vcm sat -0.35, -0.68 and 0.02 mV from VDD/2 at
 the end of the 1 ms ramp, and its rail excursion stayed at 3 to 18 mV with the
 new nodes added to its check in a scratch copy. The two start-up faults still
 apply and fail startup_1us and startup_1ms at all four corners.
+
+## 5 Mismatch
+
+The CI rehearsal of commit 426124c ran the response bench on three mismatch
+samples at tt, where the row vcm_shift is not judged: VCM read -6.6, -3.7 and
+-10.9 mV from VDD/2, against -0.3 mV without mismatch. The error amplifier's
+own offset lands on VCM in full, and its NMOS load (2 um by 2 um) and input
+pair were sized for gain and headroom, not for matching. The next attempt
+sizes the load and pair for an offset of about 1 mV (3 sigma) and adds a
+mismatch row for vcm_shift with it.
