@@ -540,9 +540,9 @@ these findings touch, with the figures given in the README.
        3.45 V or more.
      - The supplies and the input common mode of the harness rise in 20 ns,
        ahead of the first clock edge (``ff-hot-timestep.md``).
-     - Every row of the response and THD benches at ff_hot. By hand: f0
-       200.17 kHz, passband +0.28 dB, THD -105.1 dB over 1.70 Vpp (THD on
-       the bias block of fcb6deb).
+     - Every row of the response and THD benches at ff_hot. In the CI
+       rehearsal of 426124c: f0 200.17 kHz, passband +0.28 dB, THD
+       -91.2 dB over 1.70 Vpp.
    * - C2
      - The response fit of 56 samples could not tell the two band-edge pole
        pairs apart (their beat takes 113 samples): orders 6 and 7 landed

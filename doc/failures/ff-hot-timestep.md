@@ -17,7 +17,7 @@ input common mode alone did not.
 
 Fix. The supplies and the input common mode of the bench harness rise in
 20 ns, which is before the first clock edge, so the filter still starts from
-empty capacitors with the clock running. The response and THD benches at
-ff_hot then ran through on their first attempt (`signoff sim` of each, by
-hand, on the tree after this fix): f0 202.37 kHz, passband +0.59 dB, THD
--105.1 dB over a window of 1.70 Vpp, 1147 and 1225 s of CPU.
+empty capacitors with the clock running. In the CI rehearsal of commit
+426124c the response, THD and trim benches at ff_hot ran through: f0
+200.17 kHz, passband +0.28 dB, THD -91.2 dB over a window of 1.70 Vpp, and
+trimmed gain -0.04 dB at code 13.
