@@ -17,7 +17,7 @@ VCLK   clks  0 pulse(0 {vdd} 20n 1n 1n 124n 250n)
 RCLK   clks  clk 500
 CCLK   clk   0   200f
 
-* ---------------------------------------------------------------- trim code at vddd levels
+* ---------------------------------------------------------------- trim code at vddd levels, 1 kohm and a wire
 VCODE0 cs0   0 {vddd*(code - 2*floor(code/2))}
 VCODE1 cs1   0 {vddd*(floor(code/2) - 2*floor(code/4))}
 VCODE2 cs2   0 {vddd*(floor(code/4) - 2*floor(code/8))}
@@ -28,6 +28,15 @@ RCODE1 cs1   code1 1k
 RCODE2 cs2   code2 1k
 RCODE3 cs3   code3 1k
 RCODE4 cs4   code4 1k
+
+* Wire from the register to each level shifter. With the shifter's gate
+* alone on these nodes, whole-filter runs stopped with "timestep too small"
+* at code0 and code4.
+CCODE0 code0 0   100f
+CCODE1 code1 0   100f
+CCODE2 code2 0   100f
+CCODE3 code3 0   100f
+CCODE4 code4 0   100f
 
 * ---------------------------------------------------------------- input source resistance
 RSP    sp    inp   500

@@ -12,7 +12,7 @@ Parlad trim array: charge of the INT1 input branch for every code
 * vddd levels into the level shifters. The input sits 0.5 V above VCM, so
 * each branch moves 0.5 V times its capacitance once a period. The charge
 * of the second period of each slot is taken.
-.param slot=500n period=250n unit=2.14u
+.param slot=500n period=250n unit=2.11u
 
 * ---------------------------------------------------------------- supplies
 VSUP   vdd    0 {vdd}

@@ -3,7 +3,7 @@
 * ============================================================================
 * Typed out by parlad/netlist.py from the counts of parlad/design.py;
 * edit the generator, not this file. Capacitors are whole units of
-* 50 fF (trim array: 7.19 fF LSB), each branch one
+* 50 fF (trim array: 7.00 fF LSB), each branch one
 * cap_cmim of that many units' area and edge.
 .subckt int2 v1p v1n vop von i2p i2n outp outn vcm vcmi vbias vrn vrp vbp ibias p1 p1b p2 p2b p1e p1eb p2e p2eb vdd vss
 

@@ -596,7 +596,7 @@ these findings touch, with the figures given in the README.
        -83.55 to -83.61 dB.
      - The CPU time of every whole-filter bench (cpu_s). The retries keep
        the default tolerance. In the CI rehearsal of 426124c three of the
-       eight THD runs and one trim run stopped in the first attempt (at
+       seven THD runs and one trim run stopped in the first attempt (at
        2.3, 12.5, 18.8 and 4.3 us) and ran again, and the CI run took
        4458 s. Not fixed: the THD bench should start at the default
        tolerance.

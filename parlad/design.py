@@ -27,6 +27,12 @@ KTC_BUDGET_V = 147e-6             # differential, to fs/2, at 85 C
 TRIM_C0 = 38
 TRIM_NOMINAL = 15
 TRIM_BITS = 5
+# The drawn INT1 adds wiring capacitance beside each input branch (about
+# 11.5 fF between its left- and right-plate nets and 5 fF from the plates of
+# the bits that are on), while the 133 fF beside its integrating capacitor
+# takes part of the gain back. The extraction read 0.23 dB above the
+# schematic at tt, so the input branch is drawn 10.3 fF (0.23 dB) short.
+INPUT_WIRING = 10.3e-15
 CAP_DENSITY = 1.5e-15             # F/um2, cap_cmim, for areas only
 
 
@@ -349,7 +355,7 @@ def round_units(integrators, unit, trim_unit):
         for br in integ.branches:
             if br.source == "in":
                 units = TRIM_C0 + TRIM_NOMINAL
-                value = units * trim_unit
+                value = units * trim_unit + INPUT_WIRING
             else:
                 units = max(1, round(br.value / unit))
                 value = units * unit
@@ -443,7 +449,8 @@ def design(unit=50e-15, fs=FS):
     equalised, factors = equalise(base, fs)
     scales, _ = impedance_scale(equalised, unit)
     scaled = apply_scales(equalised, scales)
-    trim_unit = next(br.value for br in scaled[0].branches if br.source == "in") / (TRIM_C0 + TRIM_NOMINAL)
+    branch = next(br.value for br in scaled[0].branches if br.source == "in")
+    trim_unit = (branch - INPUT_WIRING) / (TRIM_C0 + TRIM_NOMINAL)
     rounded, counts = round_units(scaled, unit, trim_unit)
     return Design(
         tune=tune, elements=elements, check=check,

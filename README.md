@@ -106,16 +106,24 @@ Two commands do all the set-up and work on a fresh machine:
 Further targets: `make design` prints the capacitor counts, spreads and ideal
 figures; `make sizing` prints the load, feedback factor and current of every
 OTA in each phase; `make netlists` writes the integrator netlists again;
-`make layout` draws INT1 into `build/layout/int1.gds` and measures LU.b and
-the wide-metal spacing on it. `python3 -m parlad.crossings BENCH` runs one
-bench at the crossings of process, passives, supply and temperature that the
-corners leave out.
+`make layout` draws INT1 into `build/layout/int1.gds`, measures LU.b and
+the wide-metal spacing on it, and writes its extraction with the fingers of
+each transistor merged. `make logic` runs the trim register's testbench
+and reset test in Icarus, and `make flow` takes the register through the
+stock OpenROAD flow. `make model-thd` and `make model-spectrum` run the long
+records on the real-number model (THD against amplitude at ss_cold, a
+1.6 Vpp spectrum at tt) into `build/model/`. `python3 doc/plots.py` draws
+the datasheet's plots from a sign-off run. `python3 -m parlad.crossings
+BENCH` runs one bench at the crossings of process, passives, supply and
+temperature that the corners leave out.
 
 ## 4 Tools
 
 The project needs ngspice, the IHP SG13G2 kit under `PDK_ROOT`, Python 3
 with NumPy, pytest and gdstk, a Python with the klayout module (`PYTHON_EXE`)
-for the kit's PCells, and `signoff`, the sign-off command installed on the
+for the kit's PCells, Icarus Verilog for the model and the register,
+OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and Yosys, matplotlib
+for the plots only, and `signoff`, the sign-off command installed on the
 machine (read `signoff help`). The last line of `signoff run` is its verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`.
@@ -125,9 +133,12 @@ failed is listed in `signoff/pending`.
 | folder | contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block; `int1.spice` to `int5.spice` are written by `parlad/netlist.py`, INT1 flat with one instance a drawn unit |
-| `layout/` | the INT1 drawing script, the PCell maker and the rule measurement |
+| `model/` | the real-number SystemVerilog model of the filter and its stimulus testbench |
+| `rtl/` | the trim-code register and its testbenches |
+| `flow/` | the register's configuration and constraints for the stock OpenROAD flow |
+| `layout/` | the INT1 drawing script, the PCell maker, the rule measurement and the finger merge of the extraction |
 | `benches/` | ngspice decks of the benches |
 | `parlad/` | design, sizing and measurement code |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | the design review table and notes on design failures |
+| `doc/` | the datasheet, its plots and the script that draws them, the design review table and notes on design failures |
