@@ -20,7 +20,9 @@ C_L = T^2/4L across each inductor and C_R = T/2R across each termination. The
 load's C_R is kept as a real element, which leaves an extra pole at
 z = 0.014, and the prototype is pre-tuned by 0.99313 to bring the centre back
 to 200 kHz. Node swings are equalised, and the capacitors are whole units of
-50 fF (trim array: 7.19 fF).
+50 fF. The input branch of INT1 is a trim array of 7.00 fF units, drawn
+10.3 fF short of its design value because the wiring of the drawn block adds
+that much to it.
 
 Five integrators realise the ladder. Each one contains a gain-boosted
 telescopic cascode OTA, switched-capacitor common-mode feedback, CMOS
@@ -227,10 +229,14 @@ the figure at tt, or the span over the samples. Status is the verdict of
 ``signoff``, and a stretch row gates nothing.
 
 The view is read from the cell netlist of each testbench run. In the
-testbenches that list INT1 (response, thd, trim and intstep) INT1 is the
-capacitance-only extraction of its layout by Magic, and every other block is
-its schematic with estimated wire loads. The tables that ``signoff`` writes
-label these items schematic all the same.
+testbenches that list INT1 (response, thd, trim and intstep) INT1 is Magic's
+capacitance-only extraction of its layout, with the fingers of each
+transistor merged into one device, and every other block is its schematic
+with estimated wire loads. The tables that ``signoff`` writes label these
+items schematic all the same. The model rows come from the real-number
+model, whose OTA figures are taken from block runs of the schematic OTAs at
+the same corner, and the logic and flow rows from the register's RTL and
+its routed layout.
 
 6.1 Filter
 ----------

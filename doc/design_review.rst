@@ -605,3 +605,89 @@ these findings touch, with the figures given in the README.
        check.
      - They are saved and checked with the other inner nodes.
      - Project row bias_rail. By hand: 16.4 mV at tt, 17.8 mV at ff_hot.
+
+11. Model, register and run time
+================================
+
+The findings below came up while the real-number model, the trim-code
+register and its flow were added, and while the run time of the whole-filter
+benches was measured. Figures marked "by hand" come from ``signoff sim`` runs
+of one bench at one corner on the circuits of commit f2ffc0c or from the
+scratch runs named in the failure notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - With INT1 extracted the untrimmed gain read +0.21 to +0.28 dB at
+       code 15, so every trim moved the code and needed a hold run. The
+       schematic INT1 read +0.009 dB at tt, and the extraction without its
+       wiring capacitors read +0.009 dB too: 16.6 fF of wiring beside each
+       input branch was the cause.
+     - The input branch is drawn 10.3 fF short of its design value
+       (``extracted-gain-and-fingers.md``), which is the net effect of the
+       extracted wiring on the gain.
+     - Rows main_typ, main, gain_trimmed and gain_trimmed_mc. By hand at
+       tt: +0.008 dB at code 15 in the response bench, code 15 kept by the
+       trim bench with +0.011 dB; at ff_hot code 15 kept with +0.059 dB.
+   * - M2
+     - Magic writes every finger as a device, 346 transistors in INT1
+       against 238 in its schematic, and each whole-filter transient took
+       about 40% more CPU with the extraction (1010 s against 710 s at tt).
+     - ``layout/merge_fingers.py`` merges parallel fingers into one device
+       with summed width, junction areas and perimeters; both
+       configurations simulate that netlist through the cell's
+       ``extracted`` key.
+     - signoff's pex check on int1, and the cpu_s of every whole-filter
+       bench. By hand: 690 to 700 s for the response at tt, figures within
+       0.005 dB and 0.01 kHz of the unmerged extraction.
+   * - M3
+     - Whole-filter runs stopped with "timestep too small" at the code pins
+       (code0, code4), whose 1 kohm source fed only a level-shifter gate.
+     - Each code pin carries 100 fF for its wire from the register.
+     - The retries printed by every whole-filter bench.
+   * - M4
+     - Looser solver tolerances in the first attempt cut a fifth of the
+       Newton iterations and moved the trim and response figures by less
+       than 0.005 dB, but trtol 20 left a phase edge of the THD record at
+       ss_hot 0.28 ns off the 4 MHz grid, and vntol 10 uV with abstol
+       0.1 nA read THD -67.3 dB on tt_sample_3 in the CI rehearsal of
+       f2ffc0c, where trtol 14 alone reads -85.4 dB.
+     - The first attempt is back at trtol 14 alone
+       (``thd-solver-tolerance.md``).
+     - Rows thd and thd_mc, and the edge check of every whole-filter bench.
+   * - M5
+     - The trim takes up a gain error, and no slip of one unit in any
+       capacitor count moves f0 out of 196 to 204 kHz (at most 0.51%, INT4's
+       delayed branch), so such a slip fails no row of the model.
+     - The planted circuit fault is a transposed count, 94 units for 49 in
+       INT4 (``model-one-unit-slip.md``), which moves the model to about
+       238 kHz.
+     - Fault model_int4_transposed_count, which row model_trim must catch.
+   * - M6
+     - The model is linear apart from a soft limit at each OTA's output
+       swing, so its long records show only where the swing runs out, not
+       the transistors' own distortion.
+     - Distortion stays a transistor row (thd, thd_mc); the long records
+       on the model are kept as make targets for headroom only.
+     - ``make model-thd``: THD at the numerical floor (-194 dB) up to
+       2.4 Vpp at ss_cold, swing limit reached near 2.67 Vpp.
+   * - M7
+     - Icarus 13 will not pass a parameter to a ``parameter string``, so
+       the model's parameter file could not be named by the testbench.
+     - The testbench names it through the macro ``MODEL_PARAMS``
+       (``logic-model-parameter.md``).
+     - Row logic_bench.
+   * - M8
+     - A register whose output resets to 16, the middle of the range, would
+       put every untrimmed part 0.16 dB off the code that the filter is
+       scaled for.
+     - The logic testbench checks code 15 after reset and every loaded
+       code.
+     - Fault logic_reset_code, which row logic_bench must catch; row
+       logic_reset for unknown outputs.

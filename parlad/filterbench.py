@@ -23,18 +23,17 @@ from parlad import post
 from parlad import spice
 
 LEVELS = ["int1", "int2", "int3", "int4", "int5", "parlad"]
-# The first attempt doubles the truncation-error tolerance (trtol 14) and
-# takes the voltage and current tolerances to 10 uV and 0.1 nA. On a 25 us
-# record at tt trtol 14 moved no sample by more than 0.1 mV and f0 by
-# 0.004%, for about a fifth less CPU. Each of the two other tolerances alone
-# moved no sample of a 4 us record by more than 0.02 mV and cut up to 4% of
-# the Newton iterations. A trtol of 20 cut a further fifth, but at ss_hot it
-# left a phase edge of the THD record 0.28 ns off the 4 MHz grid. A changed
-# pivot threshold moves a stop as well as a shorter step does, at no cost in
-# speed, so the first retry changes that.
-ATTEMPTS = [("5n", "trtol=14 vntol=1e-5 abstol=1e-10"), ("5n", "trtol=14 pivrel=0.1"), ("5n", "trtol=14"),
-            ("5n", ""), ("5n", "pivrel=0.1"), ("5n", "pivrel=0.01"), ("5n", "pivrel=0.3"), ("2n", ""),
-            ("2n", "pivrel=0.1"), ("1n", ""), ("1n", "pivrel=0.1")]
+# The first attempt doubles the truncation-error tolerance (trtol 14). On a
+# 25 us record at tt it moved no sample by more than 0.1 mV and f0 by
+# 0.004%, for about a fifth less CPU. Two looser settings were taken out
+# again: a trtol of 20 left a phase edge of the THD record at ss_hot 0.28 ns
+# off the 4 MHz grid, and voltage and current tolerances of 10 uV and 0.1 nA
+# read the THD of tt_sample_3 at -67.3 dB where trtol 14 alone reads
+# -85.4 dB. A changed pivot threshold moves a stop as well as a shorter step
+# does, at no cost in speed, so the first retry changes that.
+ATTEMPTS = [("5n", "trtol=14"), ("5n", "trtol=14 pivrel=0.1"), ("5n", ""), ("5n", "pivrel=0.1"),
+            ("5n", "pivrel=0.01"), ("5n", "pivrel=0.3"), ("2n", ""), ("2n", "pivrel=0.1"), ("1n", ""),
+            ("1n", "pivrel=0.1")]
 STOPPED = "Timestep too small"
 WAVES = {"response": "response.txt", "thd": "thd.txt"}
 

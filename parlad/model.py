@@ -637,7 +637,7 @@ def corner_params(corner, folder):
     if corner not in CORNERS:
         raise ModelError(f"unknown corner {corner}; choose from {', '.join(CORNERS)}")
     process, vdd, temp, vddd = CORNERS[corner]
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = spice.header(process, temp) + f".options method=gear reltol=1e-3\n.param vdd={vdd:g}\n" \
                                            f".param vddd={vddd:g}\n"
