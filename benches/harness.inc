@@ -29,9 +29,7 @@ RCODE2 cs2   code2 1k
 RCODE3 cs3   code3 1k
 RCODE4 cs4   code4 1k
 
-* Wire from the register to each level shifter. With the shifter's gate
-* alone on these nodes, whole-filter runs stopped with "timestep too small"
-* at code0 and code4.
+* Wire from the register to each level shifter
 CCODE0 code0 0   100f
 CCODE1 code1 0   100f
 CCODE2 code2 0   100f

@@ -242,9 +242,9 @@ its routed layout.
 ----------
 
 .. The tables of section 6 are printed by doc/plots.py, for example
-   python3 doc/plots.py --table results --signoff build/signoff/parlad --run "CI rehearsal of commit 426124c"
+   python3 doc/plots.py --table results --signoff build/signoff/parlad --run "CI rehearsal of commit d2ba1e2"
 
-The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI rehearsal of commit 426124c.
+The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI rehearsal of commit d2ba1e2.
 
 .. list-table::
    :header-rows: 1
@@ -261,16 +261,16 @@ The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI 
    * - main_typ
      - centre-band gain of the untrimmed filter at its nominal code, transistors
      - -1 to 1 dB
-     - 0.237 dB
-     - 0.237 dB (tt)
+     - 0.00951 dB
+     - 0.00951 dB (tt)
      - schematic, INT1 extracted
      - response
      - met
    * - main
      - centre-band gain of the untrimmed filter at its nominal code stays inside the trim range, transistors
      - -2 to 2 dB
-     - 0.237 dB
-     - 0.278 dB (ff_hot)
+     - 0.00951 dB
+     - 0.0537 dB (ff_hot)
      - schematic, INT1 extracted
      - response
      - met
@@ -278,38 +278,38 @@ The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI 
      - centre frequency, geometric centre of the -3 dB band fitted from one transient, transistors
      - 196 to 204 kHz
      - 200.17 kHz
-     - 200.17 kHz (ff_hot)
+     - 200.18 kHz (ff_hot)
      - schematic, INT1 extracted
      - response
      - met
    * - f0_mc
      - centre frequency over fixed-seed mismatch at typical, transistors
      - 196 to 204 kHz
-     - 200.16 to 200.19 kHz (3 samples)
-     - 200.19 kHz (tt sample 3)
+     - 200.17 to 200.18 kHz (3 samples)
+     - 200.18 kHz (tt sample 3)
      - schematic, INT1 extracted
      - response
      - met
    * - gain_trimmed
      - centre-band gain with the code picked at 3.3 V and 27 C and held at this corner, transistors
      - -0.3 to 0.3 dB
-     - 0.0773 dB
-     - 0.0773 dB (tt)
+     - 0.00968 dB
+     - 0.0596 dB (ff_hot)
      - schematic, INT1 extracted
      - trim
      - met
    * - gain_trimmed_mc
      - trimmed centre-band gain over fixed-seed mismatch at typical, transistors
      - -0.3 to 0.3 dB
-     - 0.0714 to 0.0787 dB (3 samples)
-     - 0.0787 dB (tt sample 3)
+     - 0.0104 to 0.0127 dB (3 samples)
+     - 0.0127 dB (tt sample 3)
      - schematic, INT1 extracted
      - trim
      - met
    * - att100
      - attenuation at 100 kHz below the centre-band gain, transistors
      - at least 28 dB
-     - 31.06 dB
+     - 31.07 dB
      - 31.05 dB (ff_hot)
      - schematic, INT1 extracted
      - response
@@ -318,31 +318,31 @@ The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI 
      - attenuation at 400 kHz below the centre-band gain, transistors
      - at least 28 dB
      - 31.81 dB
-     - 31.8 dB (ss_cold)
+     - 31.79 dB (ss_cold)
      - schematic, INT1 extracted
      - response
      - met
    * - thd
      - THD at 1.6 Vpp differential output and 200 kHz, transistors
      - at most -60 dB
-     - -84.12 dB
-     - -80.02 dB (ss_hot)
+     - -85.64 dB
+     - -76.63 dB (ss_hot)
      - schematic, INT1 extracted
      - thd
      - met
    * - thd_mc
      - THD over fixed-seed mismatch at typical, transistors
      - at most -60 dB
-     - -84 to -83.71 dB (3 samples)
-     - -83.71 dB (tt sample 1)
+     - -85.36 to -84.21 dB (3 samples)
+     - -84.2 dB (tt sample 2)
      - schematic, INT1 extracted
      - thd
      - met
    * - thd_stretch
      - stretch THD within the same power
      - at most -70 dB
-     - -84.12 dB
-     - -80.02 dB (ss_hot)
+     - -85.64 dB
+     - -76.63 dB (ss_hot)
      - schematic, INT1 extracted
      - thd
      - met (stretch)
@@ -414,7 +414,7 @@ The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI 
      - gain change from the nominal code to code 0
      - at most -2 dB
      - -2.89 dB
-     - -2.89 dB (ss_hot)
+     - -2.89 dB (tt)
      - schematic
      - trimarray
      - met
@@ -422,7 +422,7 @@ The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI 
      - gain change from the nominal code to code 31
      - at least 2 dB
      - 2.29 dB
-     - 2.29 dB (ss_cold)
+     - 2.29 dB (ss_hot)
      - schematic
      - trimarray
      - met
@@ -430,90 +430,90 @@ The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI 
      - largest gain step between adjacent codes
      - at most 0.25 dB
      - 0.226 dB
-     - 0.226 dB (ss_hot)
+     - 0.226 dB (tt)
      - schematic
      - trimarray
      - met
    * - model_f0
      - real-number model centre frequency against the transistor run of the same bench, absolute error
      - at most 1 %
-     -
-     -
+     - 0.00147 %
+     - 0.0071 % (ss_hot)
      - model
      - response
-     - pending
+     - met
    * - model_trim
      - centre-band gain after the trim procedure, on the model
      - -0.3 to 0.3 dB
-     -
-     -
+     - -0.00879 dB
+     - -0.0527 dB (ss_hot)
      - model
      - modeltrim
-     - pending
+     - met
    * - model_trim_mc
      - centre-band gain after the trim procedure, on the model, for every mismatch seed
      - -0.3 to 0.3 dB
-     -
-     -
+     - -0.0171 to -0.00247 dB (20 samples)
+     - -0.0171 dB (tt sample 7)
      - model
      - modeltrim
-     - pending
+     - met
    * - logic_bench
      - self-checking bench around the model
      - at most 0
-     -
-     -
+     - 0
+     - 0 (tt)
      - RTL
      - logic
-     - pending
+     - met
    * - logic_reset
      - outputs that are unknown after reset, Icarus
      - at most 0
-     -
-     -
+     - 0
+     - 0 (tt)
      - RTL
      - logic
-     - pending
+     - met
    * - flow_route
      - violations left after detailed routing
      - at most 0
-     -
-     -
+     - 0
+     - 0 (tt)
      - routed logic
      - flow
-     - pending
+     - met
    * - flow_setup_slow
      - worst setup slack at the slow corner with a 5% derate
      - at least 0 ns
-     -
-     -
+     - 15.17 ns
+     - 15.17 ns (tt)
      - routed logic
      - flow
-     - pending
+     - met
    * - flow_hold_slow
      - worst hold slack at the slow corner with a 5% derate
      - at least 0 ns
-     -
-     -
+     - 0.459 ns
+     - 0.459 ns (tt)
      - routed logic
      - flow
-     - pending
+     - met
    * - flow_setup_fast
      - worst setup slack at the fast corner with a 5% derate
      - at least 0 ns
-     -
-     -
+     - 15.66 ns
+     - 15.66 ns (tt)
      - routed logic
      - flow
-     - pending
+     - met
    * - flow_hold_fast
      - worst hold slack at the fast corner with a 5% derate
      - at least 0 ns
-     -
-     -
+     - 0.192 ns
+     - 0.192 ns (tt)
      - routed logic
      - flow
-     - pending
+     - met
    * - clock_gap
      - least non-overlap gap between phi1 and phi2
      - 2 to 8 ns
@@ -573,88 +573,88 @@ The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI 
    * - shifter_low
      - highest level-shifter output for a logic zero, share of VDD
      - at most 10 %
-     - 2.92e-07 %
-     - 3.37e-05 % (ss_hot)
+     - 2.67e-07 %
+     - 2.98e-05 % (ss_hot)
      - schematic
      - trimarray
      - met
    * - thd_swing
      - differential peak-to-peak swing over the window in which the THD is read, so that the distortion is read at the swing of the specification
      - at least 1.6 V
-     - 1.68 V
-     - 1.68 V (ss_cold)
+     - 1.64 V
+     - 1.63 V (ss_cold)
      - schematic, INT1 extracted
      - thd
      - met
    * - start_cm_out
      - worst OTA output common-mode error at the end of a run started from rest with the clock running
      - at most 100 mV
-     - 2.44 mV
-     - 5.07 mV (ss_cold)
+     - 2.5 mV
+     - 5.08 mV (ss_cold)
      - schematic, INT1 extracted
      - response
      - met
    * - start_cm_in
      - worst OTA input common-mode error at the end of a run started from rest with the clock running
      - at most 100 mV
-     - 11.1 mV
-     - 17.11 mV (ff_hot)
+     - 11.18 mV
+     - 17.34 mV (ff_hot)
      - schematic, INT1 extracted
      - response
      - met
    * - start_cm_in_record
      - worst summing-node common-mode error against vcmi at the first sample of the fitted response record
      - at most 100 mV
-     - 30.13 mV
-     - 82.98 mV (ss_hot)
+     - 30.07 mV
+     - 82.78 mV (ss_hot)
      - schematic, INT1 extracted
      - response
      - met
    * - thd_cm_in_start
      - worst summing-node common-mode error against vcmi at the first sample that the THD reading uses
      - at most 100 mV
-     - 12.35 mV
-     - 18.37 mV (ff_hot)
+     - 12.31 mV
+     - 18.46 mV (ff_hot)
      - schematic, INT1 extracted
      - thd
      - met
    * - trim_cm_in_start
      - worst summing-node common-mode error against vcmi at the first sample that the trim reading uses, worse of the pick and hold runs
      - at most 100 mV
-     - 22.07 mV
-     - 65.39 mV (ss_hot)
+     - 22.13 mV
+     - 65.33 mV (ss_hot)
      - schematic, INT1 extracted
      - trim
      - met
    * - vcm_shift
      - mean of VCM minus VDD/2 over the fitted record, with every CMFB reference and bottom plate as its load
      - -5 to 5 mV
-     - -0.316 mV
-     - -0.71 mV (ss_cold)
+     - -0.314 mV
+     - -0.712 mV (ss_cold)
      - schematic, INT1 extracted
      - response
      - met
    * - vcm_ripple
      - peak-to-peak ripple of VCM over the fitted record
      - at most 10 mV
-     - 2.56 mV
-     - 5.67 mV (ss_hot)
+     - 2.55 mV
+     - 5.66 mV (ss_hot)
      - schematic, INT1 extracted
      - response
      - met
    * - fit_f0_spread
      - centre frequency of the check fit (one numerator tap and a ramp more) of the same record against the fit that the bench reports
      - at most 0.1 %
-     - 0.000988 %
-     - 0.00641 % (ss_cold)
+     - 0.00336 %
+     - 0.0107 % (ss_cold)
      - schematic, INT1 extracted
      - response
      - met
    * - fit_gain_spread
      - gain at 200 kHz of the check fit (one numerator tap and a ramp more) of the same record against the fit that the bench reports
      - at most 0.05 dB
-     - 0.000475 dB
-     - 0.00615 dB (ss_cold)
+     - 0.00307 dB
+     - 0.0102 dB (ss_cold)
      - schematic, INT1 extracted
      - response
      - met
@@ -734,9 +734,25 @@ The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI 
      - largest residual settling error of any OTA at the end of its transfer phase
      - at most 2000 ppm
      -
-     - 196.9 ppm (ss_cold)
+     - 177.2 ppm (ss_cold)
      - schematic, INT1 extracted
      - intstep
+     - met
+   * - model_untrimmed
+     - untrimmed centre-band gain of the model at code 15 and at the corner, inside the range that the trim array covers
+     - -2 to 2 dB
+     - -0.00879 dB
+     - -0.0527 dB (ss_hot)
+     - model
+     - modeltrim
+     - met
+   * - model_untrimmed_mc
+     - untrimmed centre-band gain of the model at code 15 over the mismatch seeds, inside the range that the trim array covers
+     - -2 to 2 dB
+     - -0.0171 to -0.00247 dB (20 samples)
+     - -0.0171 dB (tt sample 7)
+     - model
+     - modeltrim
      - met
 
 6.2 Drawn INT1
@@ -745,7 +761,7 @@ The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI 
 The drawn INT1 has its own configuration, ``signoff/int1.toml``, which also
 requires zero DRC errors and an LVS match. Both passed in the same run.
 
-The figures below were printed by ``signoff run signoff/int1.toml`` in the CI rehearsal of commit 426124c.
+The figures below were printed by ``signoff run signoff/int1.toml`` in the CI rehearsal of commit d2ba1e2.
 
 .. list-table::
    :header-rows: 1
@@ -762,8 +778,8 @@ The figures below were printed by ``signoff run signoff/int1.toml`` in the CI re
    * - int1_settling
      - residual settling error of the drawn and extracted INT1 at the end of its transfer phase after a 0.4 V differential output step, loaded by its next stages
      - at most 2000 ppm
-     - 1.1 ppm
-     - 225 ppm (ss_hot)
+     - 11.4 ppm
+     - 217.6 ppm (ss_hot)
      - extracted
      - int1step
      - met
@@ -771,49 +787,17 @@ The figures below were printed by ``signoff run signoff/int1.toml`` in the CI re
 6.3 Open rows
 -------------
 
-A row that is not met yet stands in ``signoff/pending`` and is still run and
-printed. The real-number model, the trim-code register, its testbench and its
-flow are not in the project yet, so their rows have no figure.
-
-The rows below stand in ``signoff/pending`` with the reasons given there.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 80
-
-   * - Row
-     - Reason
-   * - model_f0
-     - the real-number SystemVerilog model of the filter is not written yet
-   * - model_trim
-     - the real-number model and the trim procedure on it are not written yet
-   * - model_trim_mc
-     - the real-number model and the trim procedure on it are not written yet
-   * - logic_bench
-     - the trim-code register and its self-checking bench are not written yet
-   * - logic_reset
-     - the trim-code register and its reset test in Icarus are not written yet
-   * - flow_route
-     - the trim-code register has not been taken through the OpenROAD flow yet
-   * - flow_setup_slow
-     - the trim-code register has not been taken through the OpenROAD flow yet
-   * - flow_hold_slow
-     - the trim-code register has not been taken through the OpenROAD flow yet
-   * - flow_setup_fast
-     - the trim-code register has not been taken through the OpenROAD flow yet
-   * - flow_hold_fast
-     - the trim-code register has not been taken through the OpenROAD flow yet
-
-The planted faults that come with the model and the register (one circuit
-fault that must move a figure of the model, and one logic fault) stand in
-the same list.
+A row that is not met stands in ``signoff/pending`` and is still run and
+printed. In the run of section 6.1 every row was met, and the list is
+empty. The stretch row dr_stretch is printed unmet (section 14) and gates
+nothing.
 
 6.4 Supply power at every corner
 --------------------------------
 
 The specification bounds power at tt only. The response testbench prints the
 average supply power (VDD and vddd) over its fitted record at every corner.
-The figures below come from the CI rehearsal of commit 426124c, and only the
+The figures below come from the CI rehearsal of commit d2ba1e2, and only the
 one at tt is judged.
 
 .. list-table::
@@ -827,7 +811,7 @@ one at tt is judged.
      - 5.20 mW
      - row power
    * - tt samples 1, 2, 3
-     - 5.25, 5.29, 4.95 mW
+     - 5.27, 5.32, 4.96 mW
      - mismatch samples
    * - ss_cold
      - 3.61 mW
@@ -853,10 +837,10 @@ centre frequency is the geometric centre of the -3 dB band of the fit.
    :width: 100%
 
    Fitted magnitude response at code 15 at the four corners (response
-   testbench, CI rehearsal of commit 426124c, records refitted by
+   testbench, CI rehearsal of commit d2ba1e2, records refitted by
    ``doc/plots.py`` with the fit of ``parlad.post``). The triangles mark
    28 dB below the centre-band gain at tt at 100 and 400 kHz. The corners
-   differ by about 0.07 dB in the passband.
+   differ by about 0.08 dB in the passband.
 
 8. Gain trim
 ============
@@ -870,15 +854,17 @@ below shows the gain change of the trim array against its code.
    :width: 100%
 
    Gain change from code 15 and step between adjacent codes (trimarray
-   testbench, CI rehearsal of commit 426124c). The testbench drives the code
+   testbench, CI rehearsal of commit d2ba1e2). The testbench drives the code
    through the level shifters and prints only the change at codes 0 and 31
    and the largest and smallest step, which are plotted over the designed
    curve. The four corners agree within 0.001 dB.
 
 The untrimmed spread and the codes picked in the CI rehearsal of commit
-426124c are given in the table below. The untrimmed gain at the corner comes
-from the response testbench and the untrimmed gain at the trim point from the
-trim testbench.
+d2ba1e2 are given in the table below, on transistors with INT1 extracted.
+The untrimmed gain at the corner comes from the response testbench and the
+untrimmed gain at the trim point from the trim testbench. Where the code
+stays 15 at the trim point itself (tt and its samples), the pick run is the
+trimmed figure and no hold run follows.
 
 .. list-table::
    :header-rows: 1
@@ -890,46 +876,46 @@ trim testbench.
      - Code
      - Trimmed, at the corner
    * - tt
-     - +0.237 dB
-     - +0.242 dB
-     - 14
-     - +0.077 dB
+     - +0.010 dB
+     - +0.010 dB
+     - 15
+     - +0.010 dB
    * - tt sample 1
-     - +0.231 dB
-     - +0.238 dB
-     - 14
-     - +0.071 dB
+     - +0.005 dB
+     - +0.010 dB
+     - 15
+     - +0.010 dB
    * - tt sample 2
-     - +0.243 dB
-     - +0.243 dB
-     - 14
-     - +0.078 dB
+     - +0.008 dB
+     - +0.011 dB
+     - 15
+     - +0.011 dB
    * - tt sample 3
-     - +0.242 dB
-     - +0.244 dB
-     - 14
-     - +0.079 dB
+     - +0.004 dB
+     - +0.013 dB
+     - 15
+     - +0.013 dB
    * - ss_cold
-     - +0.208 dB
-     - +0.206 dB
-     - 14
-     - +0.042 dB
+     - -0.025 dB
+     - -0.026 dB
+     - 15
+     - -0.025 dB
    * - ss_hot
-     - +0.211 dB
-     - +0.206 dB
-     - 14
-     - +0.048 dB
+     - -0.020 dB
+     - -0.026 dB
+     - 15
+     - -0.018 dB
    * - ff_hot
-     - +0.278 dB
-     - +0.288 dB
-     - 13
-     - -0.045 dB
+     - +0.054 dB
+     - +0.057 dB
+     - 15
+     - +0.060 dB
 
-The untrimmed gain therefore spans +0.208 to +0.278 dB over the corners and
-+0.231 to +0.243 dB over the three mismatch samples. Only three samples are
-run in CI, so the spread over a production lot is not known yet. The trim
-procedure on the model for 20 mismatch seeds (row model_trim_mc) is to cover
-it.
+The untrimmed gain therefore spans -0.025 to +0.054 dB over the corners and
++0.004 to +0.008 dB over the three mismatch samples on transistors. On the
+model, over 20 mismatch seeds at tt, it spans -0.017 to -0.002 dB and the
+trim keeps code 15 for every seed (section 12). Both are far inside the
+-2.89 to +2.29 dB that the trim array covers.
 
 9. Distortion
 =============
@@ -937,19 +923,19 @@ it.
 The THD testbench drives a 200 kHz tone of 0.45 V peak a side. The output
 builds up with the slowest poles of the band edges, so the distortion is read
 over one period of 200 kHz from 14 us, where the differential swing is
-1.68 Vpp at tt. The free response is removed by deflation with a denominator
+1.64 Vpp at tt. The free response is removed by deflation with a denominator
 fitted from the record, and the harmonics up to 1.8 MHz are summed.
 
 .. figure:: img/thd.png
    :width: 100%
 
    Differential output over the reading window and the levels of its
-   harmonics at tt (THD testbench, CI rehearsal of commit 426124c, read again
+   harmonics at tt (THD testbench, CI rehearsal of commit d2ba1e2, read again
    by ``doc/plots.py`` with the functions of ``parlad.post``).
 
-Long spectra and THD against amplitude are records for the real-number
-model, which is not in the project yet. ``doc/plots.py --model-spectrum FILE``
-draws such a spectrum in place of this figure once the model writes one.
+Long spectra and THD against amplitude run on the real-number model as
+make targets (section 12). The model is linear apart from its swing limit,
+so they give the headroom of the swing and not a distortion figure.
 
 10. Noise and dynamic range
 ===========================
@@ -960,7 +946,7 @@ of every sampling capacitor times its noise gain to the output, plus the OTA
 noise from ``.noise`` of each integrator in each phase, integrated to 2 MHz.
 The dynamic range is a 1.6 Vpp differential sine over that noise. The
 estimate at 85 C at each corner is given below (noise testbench, CI
-rehearsal of commit 426124c).
+rehearsal of commit d2ba1e2).
 
 .. list-table::
    :header-rows: 1
@@ -979,7 +965,7 @@ rehearsal of commit 426124c).
      - 154.8 pF
      - 69.04 dB
    * - ss_cold, ss_hot
-     - 137.2 uV
+     - 137.1 uV
      - 138.0 uV
      - 194.5 uV
      - 170.3 pF
@@ -1003,41 +989,175 @@ INT1 with its OTA, CMFB, switches, trim array and capacitors is drawn by
 one common-centroid array for both halves with a ring of dummies, and the
 input pair is interdigitated. The drawn block is about 493 um by 432 um.
 Besides the kit's DRC deck, ``layout/rules.py`` measures two rules on the
-GDS, and in the same CI rehearsal it found the following. The farthest N+ area outside a well lies 14.3 um from a substrate tie
-(LU.b, at most 20 um), and no wide-metal spacing rule is broken (least
-margin 0.16 um, on Metal5).
+GDS. In the same CI rehearsal the farthest N+ area outside a well lay
+14.3 um from a substrate tie (LU.b, at most 20 um), and no wide-metal
+spacing rule was broken (least margin 0.16 um, on Metal5). The extraction
+that the testbenches simulate has 235 transistors after the fingers of each
+are merged, from 346 in Magic's netlist, and 1332 wiring capacitors.
 
 .. figure:: img/int1_layout.png
    :width: 100%
 
-   INT1 as drawn by ``make layout`` in the CI rehearsal of commit 426124c,
+   INT1 as drawn by ``make layout`` in the CI rehearsal of commit d2ba1e2,
    rendered with the kit's layer properties.
 
-12. Known limitations
+12. Real-number model
 =====================
 
-The limitations below are known at this draft.
+The model (``model/parlad_model.sv``) holds the five integrators as charge
+balances on their summing nodes, solved once a phase in Icarus. The
+capacitor counts are read from the integrator netlists, with the wiring
+allowance of INT1's input branch added back. Each OTA has its DC gain, an
+input offset, a soft limit at its output swing and an exponential settling
+error exp(-window/tau) in its transfer phase, with tau = 1/(2 pi GBW beta).
+Gain, GBW, offset and swing come from one block deck
+(``benches/ota_block.sp``) that runs all five schematic OTAs in the
+networks of their transfer phases at the same corner, with the corner's
+mismatch sample.
 
-- The model, the trim-code register, its testbench, its reset test and its
-  flow are not in the project, so their rows stand open (section 6.3).
+The response testbench runs the model after the transistors on the same
+eleven tones and fits it with the same code. The trim testbench on the
+model (``modeltrim``) draws every capacitor unit from the kit's cap_cmim
+matching for its drawn size (1% over the square root of the area in um2,
+0.18% for the 50 fF unit and 0.47% for the 7.00 fF LSB), picks the code at
+3.3 V and 27 C with the procedure of the transistor trim and holds it at
+the corner. The figures of the model are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 14 16 16
+
+   * - Corner or seeds
+     - f0, model
+     - f0 error against transistors
+     - Code
+     - Untrimmed
+     - Trimmed
+   * - tt
+     - 200.17 kHz
+     - 0.0015%
+     - 15
+     - -0.009 dB
+     - -0.009 dB
+   * - ss_cold
+     - 200.16 kHz
+     - 0.0001%
+     - 15
+     - -0.052 dB
+     - -0.052 dB
+   * - ss_hot
+     - 200.16 kHz
+     - 0.0071%
+     - 15
+     - -0.053 dB
+     - -0.053 dB
+   * - ff_hot
+     - 200.19 kHz
+     - 0.0064%
+     - 15
+     - +0.043 dB
+     - +0.043 dB
+   * - tt, 20 seeds
+     - 200.14 to 200.21 kHz
+     - 0.0010 to 0.0031% (3 samples)
+     - 15
+     - -0.017 to -0.002 dB
+     - -0.017 to -0.002 dB
+
+The f0 error is read by the response testbench against the transistor run
+of the same corner or sample (row model_f0). The model's centre frequency at
+a corner, 20 seeds and the trim columns come from ``modeltrim`` (rows
+model_trim, model_trim_mc, model_untrimmed and model_untrimmed_mc), all from
+the CI rehearsal of commit d2ba1e2. The model's own run takes 6 to 15 s of
+CPU in the response testbench, and a ``modeltrim`` run 10 to 27 s.
+
+The model is linear apart from its swing limit, so its long records show
+the headroom of the swing, not the distortion of the transistors, which the
+THD rows take from transistor transients. They are make targets and are not
+run in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Target
+     - Record
+     - Result
+   * - ``make model-thd``
+     - ss_cold, 0.2 to 2.4 Vpp differential output in 0.2 V steps, 100
+       periods of 200 kHz each after 600 clock periods of settling
+     - THD -194.2 dB at every level, the numerical floor of the reading;
+       the swing limit is not reached
+   * - ``make model-spectrum``
+     - tt, 1.6 Vpp, 800 periods of 200 kHz (250 Hz bins)
+     - THD -212.3 dB, SFDR 186.9 dB
+
+Both were run by hand on commit d2ba1e2's tree (49 s and 26 s of CPU).
+
+13. Register implementation
+===========================
+
+``python3 -m parlad.flow`` takes the register through the stock
+OpenROAD-flow-scripts flow for ihp-sg13g2 with the slow and fast Liberty
+corners, a 20 ns serial clock and a 100 um core, and times the routed
+layout with one corner loaded at a time and a 5% derate. The flow's own
+``make lvs`` fails as installed and is not run. The reset test runs on the
+RTL only. The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+     - Limit
+   * - Worst setup slack, 5% derate
+     - 15.17 ns
+     - 15.66 ns
+     - at least 0
+   * - Worst hold slack, 5% derate
+     - 0.459 ns
+     - 0.192 ns
+     - at least 0
+   * - Violations after detailed routing
+     - 0
+     -
+     - at most 0
+
+The register synthesises to 29 cells with 10 flip-flops. The flow took 58 s
+of wall time on two cores, and the logic testbench and reset test of
+section 4 reported no failure and no unknown output (rows logic_bench and
+logic_reset), all in the CI rehearsal of commit d2ba1e2.
+
+14. Known limitations
+=====================
+
+The limitations below are known.
+
 - The dynamic range of 68.8 dB at ff_hot is an estimate, and it misses the
   stretch goal of 72 dB. By the estimate of section 10, kT/C and OTA noise
   would both have to fall by about 3 dB, which takes about twice the
   capacitance and twice the OTA current, beyond the 6 mW of the power row.
 - The supply power is 7.42 mW at ff_hot. Only the typical figure is bounded.
-- On the three mismatch samples VCM sits -6.6, -3.7 and -10.9 mV from VDD/2
-  (the offset of its error amplifier), beyond the 5 mV that the row
-  vcm_shift holds at the corners. That row is not judged on mismatch
-  samples.
-- Only three mismatch samples run on transistors, so the untrimmed spread of
-  section 8 does not stand for a production lot.
+- On the three mismatch samples VCM sits -6.6, -3.7 and -10.9 mV from VDD/2 (the
+  offset of its error amplifier), beyond the 5 mV that the row vcm_shift
+  holds at the corners. That row is not judged on mismatch samples.
+- Only three mismatch samples run on transistors. The model's 20 seeds
+  cover capacitor matching and the OTAs' own mismatch, but not the
+  mismatch of the switches, clock generator and bias block.
 - The slewing and settling rows of the integrators (step_slew and step_error)
   run in CI at ss_cold only. The slewing time there is 29.7 ns against a
   limit of 30 ns.
 - The whole-filter records are short (23.6 us for the response, 19.3 us for
   THD), so THD is read over one period while the output is still building
-  up, at a swing of 1.68 Vpp. The first attempt of each whole-filter run
-  doubles the truncation-error tolerance. Three THD runs and one trim run
-  stopped in that attempt and ran again at the default tolerance.
-- The whole CI run took 4458 s against a target of 60 minutes.
+  up, at a swing of about 1.64 Vpp. A THD figure near -70 dB moved by more
+  than 15 dB with the solver's tolerances (``doc/failures``), so THD
+  figures below about -75 dB are set by the simulator as much as by the
+  circuit.
+- About one whole-filter transient in four stops with "timestep too small"
+  in its first attempt, a few nanoseconds after a clock edge, and runs
+  again with a changed pivot threshold. The cause has not been found.
+- The model is linear apart from its swing limit, and the register's reset
+  test runs on its RTL only, not on the routed netlist.
 - The second bandwidth setting of the specification is not designed.

@@ -632,9 +632,10 @@ scratch runs named in the failure notes.
      - The input branch is drawn 10.3 fF short of its design value
        (``extracted-gain-and-fingers.md``), which is the net effect of the
        extracted wiring on the gain.
-     - Rows main_typ, main, gain_trimmed and gain_trimmed_mc. By hand at
-       tt: +0.008 dB at code 15 in the response bench, code 15 kept by the
-       trim bench with +0.011 dB; at ff_hot code 15 kept with +0.059 dB.
+     - Rows main_typ, main, gain_trimmed and gain_trimmed_mc. In the CI
+       rehearsal of d2ba1e2: untrimmed -0.025 to +0.054 dB over the
+       corners, code 15 kept at every corner and sample, trimmed -0.025 to
+       +0.060 dB.
    * - M2
      - Magic writes every finger as a device, 346 transistors in INT1
        against 238 in its schematic, and each whole-filter transient took
@@ -645,11 +646,16 @@ scratch runs named in the failure notes.
        ``extracted`` key.
      - signoff's pex check on int1, and the cpu_s of every whole-filter
        bench. By hand: 690 to 700 s for the response at tt, figures within
-       0.005 dB and 0.01 kHz of the unmerged extraction.
+       0.005 dB and 0.01 kHz of the unmerged extraction. The CI rehearsal of
+       d2ba1e2 took 2704 s, against 4458 s for 426124c.
    * - M3
-     - Whole-filter runs stopped with "timestep too small" at the code pins
-       (code0, code4), whose 1 kohm source fed only a level-shifter gate.
-     - Each code pin carries 100 fF for its wire from the register.
+     - Whole-filter runs stop with "timestep too small" in about one run of
+       four, named at the clock pin or a code pin, 6 to 13 ns after a clock
+       edge. In the CI rehearsal of f2ffc0c six stops named clk and one
+       code4, and in that of d2ba1e2 five named clk.
+     - Not found. Each code pin now carries 100 fF for its wire from the
+       register, which did not stop them. A stopped run is repeated with a
+       changed pivot threshold and completes.
      - The retries printed by every whole-filter bench.
    * - M4
      - Looser solver tolerances in the first attempt cut a fifth of the

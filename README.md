@@ -45,54 +45,65 @@ the level shifters of the trim code.
 
 ## 2 Results
 
-Every row of the specification that concerns the transistors is judged by
-`signoff run signoff/parlad.toml` at tt, ss_cold, ss_hot and ff_hot, with
-INT1 simulated as the extraction of its layout, and INT1 alone by
-`signoff run signoff/int1.toml`. Rows still unmet are listed in
-`signoff/pending`. The figures below were printed by the benches of that
-command in the CI rehearsal of commit 426124c on a fresh clone (`.ci/run`,
-4458 s; the commits after it change only documents and one unit test), at
-tt unless stated. It ended SIGNOFF PASS for int1 and SIGNOFF OPEN for
-parlad, with 48 of 58 items passed and every other item in the pending list.
-Noise is an estimate from kT/C and OTA .noise and is labelled so.
+Every row of the specification is judged by `signoff run
+signoff/parlad.toml` at tt, ss_cold, ss_hot and ff_hot, with INT1 simulated
+as the extraction of its layout (fingers merged), and INT1 alone by `signoff
+run signoff/int1.toml`. The figures below were printed by the benches of
+that command in the CI rehearsal of commit d2ba1e2 on a fresh clone
+(`.ci/run`, 2704 s), at tt unless stated. It ended SIGNOFF PASS for both
+configurations, with 60 of 60 spec items and four planted faults caught, and
+`signoff/pending` is empty. The view column says whether a figure comes
+from the transistors (schematic, with INT1 extracted), the real-number model
+or the register's RTL and routed layout. Noise is an estimate from kT/C and
+OTA .noise and is labelled so.
 
-| row | figure | limit | bench that made it |
-|---|---|---|---|
-| f0 | 200.17 kHz (ss_cold 200.16, ss_hot 200.14, ff_hot 200.17) | 196 to 204 kHz | response, each corner |
-| f0_mc | 200.16, 200.17 and 200.19 kHz (samples 1 to 3) | 196 to 204 kHz | response, tt mismatch samples |
-| main_typ, main | +0.24 dB untrimmed at code 15 (ss_cold +0.21, ss_hot +0.21, ff_hot +0.28) | -1 to 1 dB, -2 to 2 dB | response, each corner |
-| gain_trimmed | +0.08 dB at tt (code 14), +0.04 dB at ss_cold and +0.05 dB at ss_hot (code 14), -0.04 dB at ff_hot (code 13) | -0.3 to 0.3 dB | trim, each corner |
-| gain_trimmed_mc | +0.07, +0.08 and +0.08 dB (code 14 each) | -0.3 to 0.3 dB | trim, tt mismatch samples |
-| att100, att400 | 31.06 dB, 31.81 dB (least 31.05 and 31.80 over the corners) | at least 28 dB | response, each corner |
-| thd | -84.1 dB over a window of 1.68 Vpp differential (ss_cold -84.4, ss_hot -80.0, ff_hot -91.2) | at most -60 dB | thd, each corner |
-| thd_mc | -83.7, -84.0 and -83.8 dB (samples 1 to 3) | at most -60 dB | thd, tt mismatch samples |
-| dr | 69.0 dB at 85 C (estimate: kT/C 144 uV, OTA 139 uV, 155 pF); least 68.8 dB at ff_hot | at least 68 dB | noise, each corner at 85 C |
-| pm_dm, pm_cm, pm_boost | 83.6, 85.4, 77.4 deg, least over five OTAs and both phases (least over the corners 83.1, 84.9, 76.4) | at least 60 deg | stability, each corner |
-| startup_1us, startup_1ms | 9.88 uA (ss_cold 7.56, ff_hot 12.93) | at least 1 uA | startup, each corner |
-| power | 5.20 mW | at most 6 mW | response, tt |
-| trim_low, trim_high, trim_step | -2.89 dB, +2.29 dB, 0.226 dB | at most -2 dB, at least 2 dB, at most 0.25 dB | trimarray, each corner |
-| int1_settling (int1) | at most 225 ppm, at ss_hot, on the extracted INT1 | at most 2000 ppm | int1step, each corner |
-| step_slew, step_error (project) | 29.7 ns, 197 ppm at ss_cold | at most 30 ns, 2000 ppm | intstep, ss_cold |
-| dc_gain, dc_gain_swing (project) | 106.5, 106.2 dB (least 98.1 and 94.6 at ss_hot) | at least 80 dB | stability, each corner |
-| pair_saturation, tail_headroom (project) | 213, 436 mV (least 187, 358 mV at ss_cold) | at least 0, 300 mV | stability, each corner |
-| start_cm_out, start_cm_in (project) | 2.4, 11.1 mV (worst 5.1 mV at ss_cold, 17.1 mV at ff_hot) | at most 100 mV | response, each corner |
-| start_cm_in_record, trim_cm_in_start, thd_cm_in_start (project) | 30.1, 22.1, 12.4 mV (worst 83.0, 65.4, 18.4 mV) | at most 100 mV | response at 5.5 us, trim at 6.0 us, thd at 11.5 us |
-| vcm_shift, vcm_ripple (project) | -0.32 mV, 2.6 mV (worst -0.71 mV at ss_cold, 5.7 mV at ss_hot) | within 5 mV, at most 10 mV | response, each corner |
-| fit_f0_spread, fit_gain_spread (project) | 0.0010 %, 0.0005 dB (worst 0.0064 %, 0.0062 dB at ss_cold) | at most 0.1 %, 0.05 dB | response, each corner |
-| iref_band, start_inject, bias_rail (project) | 9.88 uA, 0.00001 nA, 16.4 mV (worst 7.56 uA, 0.0023 nA, 17.8 mV) | 5 to 16 uA, at most 10 nA, at most 150 mV | startup, each corner |
+| row | figure | limit | view | bench |
+|---|---|---|---|---|
+| f0 | 200.17 kHz (ss_cold 200.16, ss_hot 200.14, ff_hot 200.18) | 196 to 204 kHz | transistors | response, each corner |
+| f0_mc | 200.17, 200.18 and 200.18 kHz (samples 1 to 3) | 196 to 204 kHz | transistors | response, tt mismatch samples |
+| main_typ, main | +0.010 dB untrimmed at code 15 (ss_cold -0.025, ss_hot -0.020, ff_hot +0.054) | -1 to 1 dB, -2 to 2 dB | transistors | response, each corner |
+| gain_trimmed | +0.010 dB (code 15 at every corner; ss_cold -0.025, ss_hot -0.018, ff_hot +0.060) | -0.3 to 0.3 dB | transistors | trim, each corner |
+| gain_trimmed_mc | +0.010, +0.011 and +0.013 dB (code 15 each) | -0.3 to 0.3 dB | transistors | trim, tt mismatch samples |
+| att100, att400 | 31.07 dB, 31.81 dB (least 31.06 and 31.79 over the corners) | at least 28 dB | transistors | response, each corner |
+| thd | -85.6 dB over a window of 1.64 Vpp differential (ss_cold -82.3, ss_hot -76.6, ff_hot -86.2) | at most -60 dB | transistors | thd, each corner |
+| thd_mc | -85.3, -84.2 and -85.4 dB (samples 1 to 3) | at most -60 dB | transistors | thd, tt mismatch samples |
+| dr | 69.0 dB at 85 C (estimate: kT/C 144 uV, OTA 139 uV, 155 pF); least 68.8 dB at ff_hot | at least 68 dB | transistors, estimate | noise, each corner at 85 C |
+| pm_dm, pm_cm, pm_boost | 83.6, 85.4, 77.4 deg, least over five OTAs and both phases (least over the corners 83.1, 84.9, 76.4) | at least 60 deg | transistors | stability, each corner |
+| startup_1us, startup_1ms | 9.88 uA (ss_cold 7.56, ff_hot 12.93) | at least 1 uA | transistors | startup, each corner |
+| power | 5.20 mW | at most 6 mW | transistors | response, tt |
+| trim_low, trim_high, trim_step | -2.89 dB, +2.29 dB, 0.226 dB | at most -2 dB, at least 2 dB, at most 0.25 dB | transistors | trimarray, each corner |
+| model_f0 | 0.0015% (worst 0.0071% at ss_hot) | at most 1% | model against transistors | response, each corner |
+| model_trim, model_trim_mc | -0.009 dB at tt (ss_cold -0.052, ss_hot -0.053, ff_hot +0.043); -0.017 to -0.002 dB over 20 seeds, code 15 each | -0.3 to 0.3 dB | model | modeltrim, each corner and 20 seeds |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | RTL in Icarus | logic, once |
+| flow_route, flow_setup/hold_slow/fast | 0 violations; setup 15.17 and 15.66 ns, hold 0.459 and 0.192 ns (slow, fast), 5% derate | 0, at least 0 ns | routed register | flow, once |
+| int1_settling (int1) | at most 218 ppm, at ss_hot | at most 2000 ppm | INT1 extracted | int1step, each corner |
+| step_slew, step_error (project) | 29.7 ns, 177 ppm at ss_cold | at most 30 ns, 2000 ppm | transistors | intstep, ss_cold |
+| dc_gain, dc_gain_swing (project) | 106.5, 106.2 dB (least 98.1 and 94.6 at ss_hot) | at least 80 dB | transistors | stability, each corner |
+| pair_saturation, tail_headroom (project) | 213, 436 mV (least 187, 358 mV at ss_cold) | at least 0, 300 mV | transistors | stability, each corner |
+| start_cm_out, start_cm_in (project) | 2.5, 11.2 mV (worst 5.1 mV at ss_cold, 17.3 mV at ff_hot) | at most 100 mV | transistors | response, each corner |
+| start_cm_in_record, trim_cm_in_start, thd_cm_in_start (project) | 30.1, 22.1, 12.3 mV (worst 82.8, 65.3, 18.5 mV) | at most 100 mV | transistors | response at 5.5 us, trim at 6.0 us, thd at 11.5 us |
+| vcm_shift, vcm_ripple (project) | -0.31 mV, 2.6 mV (worst -0.71 mV at ss_cold, 5.7 mV at ss_hot) | within 5 mV, at most 10 mV | transistors | response, each corner |
+| fit_f0_spread, fit_gain_spread (project) | 0.0034 %, 0.0031 dB (worst 0.011 %, 0.010 dB at ss_cold) | at most 0.1 %, 0.05 dB | transistors | response, each corner |
+| iref_band, start_inject, bias_rail (project) | 9.88 uA, 0.00001 nA, 16.4 mV (worst 7.56 uA, 0.0023 nA, 17.8 mV) | 5 to 16 uA, at most 10 nA, at most 150 mV | transistors | startup, each corner |
+| model_untrimmed, model_untrimmed_mc (project) | -0.009 dB at tt, -0.053 to +0.043 dB over the corners, -0.017 to -0.002 dB over 20 seeds | -2 to 2 dB | model | modeltrim, each corner and 20 seeds |
 
-The untrimmed gain of the extracted filter is about +0.24 dB at code 15, so
-the trim picks code 14 at every tt sample and a hold run follows each pick.
-On the three mismatch samples, where the row vcm_shift is not judged, VCM
-read -6.6, -3.7 and -10.9 mV from VDD/2, the offset of the new error
-amplifier (doc/failures/vcm-shift.md).
+In every whole-filter bench INT1 is the extraction of its layout and every
+other block its schematic with estimated wire loads. The input branch of
+INT1 is drawn 10.3 fF short of its design value, because the extracted
+wiring beside it had raised the untrimmed gain by 0.23 dB
+(doc/failures/extracted-gain-and-fingers.md); the trim now keeps code 15
+at every corner and sample, and no hold run follows a pick at tt. On the
+three mismatch samples, where the row vcm_shift is not judged, VCM read
+-6.6, -3.7 and -10.9 mV from VDD/2, the offset of its error amplifier
+(doc/failures/vcm-shift.md).
 
-Each whole-filter transient took 880 to 1100 s of CPU (printed as `cpu_s`)
-with the truncation-error tolerance doubled in its first attempt, and the
-whole CI run took 4458 s against a target of 60 minutes. Three of the eight
-THD runs and one trim run stopped in that first attempt and were run again
-at the default tolerance (`retries`), up to 1930 s in all. The model, logic
-and flow rows are not built yet and stand in `signoff/pending`.
+Each whole-filter transient took 550 to 970 s of CPU (printed as `cpu_s`),
+and the whole CI run took 2704 s. Five runs stopped with "timestep too
+small" in their first attempt, each named at the clock pin, and completed
+when run again (`retries`); the THD run at ss_cold needed two retries. THD
+below about -75 dB is not resolved by these records: the reading at ss_hot
+was -76.6 dB here and -86.1 dB in a hand run that differed only by the
+code-pin capacitors (doc/failures/thd-solver-tolerance.md).
 
 ## 3 Use
 

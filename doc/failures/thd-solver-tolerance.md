@@ -21,3 +21,9 @@ reading by at most 0.0044 dB.
 The first attempt is back at trtol 14 alone. The THD rows held in both
 cases (limit -60 dB), but a THD figure near -70 dB was set by the solver and
 not by the circuit.
+
+With trtol 14 alone, the CI rehearsal of commit d2ba1e2 read -85.4 dB on
+tt_sample_3 again, but -76.6 dB at ss_hot, against -86.1 dB by hand before
+the code pins got their 100 fF, which carry no signal. So a THD figure below
+about -75 dB is not resolved by these records even at trtol 14, and the
+ss_hot figure should be read as better than about -75 dB.
