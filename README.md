@@ -98,9 +98,9 @@ three mismatch samples, where the row vcm_shift is not judged, VCM read
 (doc/failures/vcm-shift.md).
 
 Each whole-filter transient took 550 to 970 s of CPU (printed as `cpu_s`),
-and the whole CI run took 2704 s. Five runs stopped with "timestep too
-small" in their first attempt, each named at the clock pin, and completed
-when run again (`retries`); the THD run at ss_cold needed two retries. THD
+and the whole CI run took 2704 s. Four runs stopped with "timestep too
+small", each at the clock pin, and completed when run again with other step
+control: three trim runs once and the THD run at ss_cold twice. THD
 below about -75 dB is not resolved by these records: the reading at ss_hot
 was -76.6 dB here and -86.1 dB in a hand run that differed only by the
 code-pin capacitors (doc/failures/thd-solver-tolerance.md).

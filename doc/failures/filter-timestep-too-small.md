@@ -39,10 +39,19 @@ other step control as a safety net and print the number of retries.
 Since commit 426124c the first attempt of every whole-filter transient runs
 with the truncation-error tolerance doubled (trtol 14), which saved 10 to
 30 % of CPU in hand runs at tt. In the CI rehearsal of that commit, three of
-the eight THD runs (ss_cold, tt_sample_2, tt_sample_3) stopped in that
+the seven THD runs (ss_cold, tt_sample_2, tt_sample_3) stopped in that
 attempt, at 2.3, 12.5 and 18.8 us, reported at node clk or code1, and one
 trim run stopped at 4.3 us. Each ran through on the retry at the default
 tolerance, but a stop late in a THD run costs almost a whole run: the two
 late ones took 1682 and 1930 s of CPU in all. None of the response runs
 stopped. The THD bench, whose full-swing record is the stiffest, should go
 back to the default tolerance in its first attempt.
+
+The stops come 6 to 13 ns after a clock edge and are reported at the clock
+pin or a code pin. Giving each code pin 100 fF for its wire did not remove
+them: the CI rehearsal of commit f2ffc0c had six stops at clk and one at
+code4, and that of d2ba1e2 five at clk in four of about 24 whole-filter runs.
+The first retry now keeps trtol 14 and changes the pivot threshold (0.1),
+and every stopped run of d2ba1e2 completed on it but the THD run at
+ss_cold, which completed at the default tolerance on the second retry. The
+cause of the stops is still not found.
