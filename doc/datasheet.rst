@@ -1155,8 +1155,8 @@ The limitations below are known.
   than 15 dB with the solver's tolerances (``doc/failures``), so THD
   figures below about -75 dB are set by the simulator as much as by the
   circuit.
-- About one whole-filter transient in four stops with "timestep too small"
-  in its first attempt, a few nanoseconds after a clock edge, and runs
+- One whole-filter transient in four to six stops with "timestep too
+  small" in its first attempt, a few nanoseconds after a clock edge, and runs
   again with a changed pivot threshold. The cause has not been found.
 - The model is linear apart from its swing limit, and the register's reset
   test runs on its RTL only, not on the routed netlist.

@@ -649,9 +649,9 @@ scratch runs named in the failure notes.
        0.005 dB and 0.01 kHz of the unmerged extraction. The CI rehearsal of
        d2ba1e2 took 2704 s, against 4458 s for 426124c.
    * - M3
-     - Whole-filter runs stop with "timestep too small" in about one run of
-       four, named at the clock pin or a code pin, 6 to 13 ns after a clock
-       edge. In the CI rehearsal of f2ffc0c six stops named clk and one
+     - Whole-filter runs stop with "timestep too small" in one run of four
+       to six, named at the clock pin or a code pin, 6 to 13 ns after a
+       clock edge. In the CI rehearsal of f2ffc0c six stops named clk and one
        code4, and in that of d2ba1e2 five named clk.
      - Not found. Each code pin now carries 100 fF for its wire from the
        register, which did not stop them. A stopped run is repeated with a
