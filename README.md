@@ -97,7 +97,8 @@ three mismatch samples, where the row vcm_shift is not judged, VCM read
 -6.6, -3.7 and -10.9 mV from VDD/2, the offset of its error amplifier
 (doc/failures/vcm-shift.md).
 
-Each whole-filter transient took 550 to 970 s of CPU (printed as `cpu_s`),
+Each whole-filter transient took 550 to 970 s of CPU (printed as `cpu_s`;
+1501 s in all for the THD run at ss_cold with its two retries),
 and the whole CI run took 2704 s. Four runs stopped with "timestep too
 small", each at the clock pin, and completed when run again with other step
 control: three trim runs once and the THD run at ss_cold twice. THD
