@@ -5,7 +5,8 @@
        python3 -m parlad.model figures --dir DIR --header FILE --netlist FILE --vdd V --f0 HZ
        python3 -m parlad.model thd|spectrum [--corner C] [--out build/model]
 
-Capacitor counts come from circuits/int*.spice and the OTA figures from
+Capacitor counts come from circuits/int*.spice, each unit at the value that
+the kit draws for it on the corner's header, and the OTA figures from
 benches/ota_block.sp at the corner; the model is model/parlad_model.sv.
 """
 import argparse
@@ -39,7 +40,6 @@ UNIT = 50e-15                                  # main unit of parlad.design
 UNIT_SIDE = float(net.fmt_um(net.side_um(UNIT))[:-1])
 CAP_AREA_TYPICAL = 1.5e-15                     # F/um2, cap_typ
 CAP_EDGE = 40e-18                              # F/um, CJSW of cmim_core at every corner
-MISMATCH_AREA = 0.01                           # relative sigma of one cap_cmim times sqrt(area in um2)
 PHASE_OF_CLOCK = {"p1": 1, "p1e": 1, "p2": 2, "p2e": 2}
 TRIM_BITS = dsg.TRIM_BITS
 
@@ -76,6 +76,7 @@ class Cell:
     w: float
     l: float
     bit: object = None
+    nets: tuple = ()
 
     def value(self, area=CAP_AREA_TYPICAL):
         return area * self.w * self.l + CAP_EDGE * 2 * (self.w + self.l)
@@ -100,10 +101,18 @@ class Branch:
         return any(cell.bit is not None for half in self.halves.values() for cell in half)
 
 
-CAP_LINE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=([\d.eE+-]+)u\s+l=([\d.eE+-]+)u", re.I)
 SWITCH_LINE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s+\S+\s+tgate\b", re.I)
 CODE_SWITCH = re.compile(r"^X\S+\s+(\S+)\s+code(\d+)\s+(\S+)\s+\S+\s+sg13_hv_nmos\b", re.I)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.I | re.M)
+
+
+# ---------------------------------------------------------------- cap_cmim lines
+def cap_line(line):
+    """The shared cap_cmim reader of parlad.netlist, its errors raised as ModelError."""
+    try:
+        return net.cap_line(line)
+    except net.CapLineError as error:
+        raise ModelError(str(error)) from None
 
 
 def joined_lines(text):
@@ -170,11 +179,7 @@ def integrator_branches(text, name, sources, blocks=None):
     for line in joined_lines(flat):
         if m := CODE_SWITCH.match(line):
             plates[m.group(3).lower()] = (m.group(1).lower(), int(m.group(2)))
-    caps = []
-    for line in joined_lines(flat):
-        if m := CAP_LINE.match(line):
-            caps.append((m.group(1), m.group(2).lower(), m.group(3).lower(),
-                         float(m.group(4)), float(m.group(5))))
+    caps = [found for line in joined_lines(flat) if (found := cap_line(line))]
 
     def met(node):
         """Phase -> the node that the plate meets through a switch."""
@@ -251,7 +256,7 @@ def integrator_branches(text, name, sources, blocks=None):
             branch = branches.setdefault(key, Branch(name, kind, source, sign))
             if branch.sign != sign:
                 raise ModelError(f"{name}: the halves of its {kind} branch from {source} are not mirrored")
-            branch.halves[half].append(Cell(w, l, bit))
+            branch.halves[half].append(Cell(w, l, bit, (a, b)))
     for branch in branches.values():
         if not branch.halves["P"] or not branch.halves["N"]:
             raise ModelError(f"{name}: its {branch.kind} branch from {branch.source} has one half only")
@@ -291,47 +296,32 @@ def unit_value(area):
     return Cell(UNIT_SIDE, UNIT_SIDE).value(area)
 
 
-def draws(branches, seed):
-    """Relative error of every cell: none for seed 0, else the kit's cap_cmim matching."""
-    generator = np.random.default_rng(seed) if seed else None
-    errors = {}
-    for branch in branches:
-        for half in ("P", "N"):
-            cells = branch.halves[half]
-            if generator is None:
-                errors[(branch.name, half)] = np.zeros(len(cells))
-            else:
-                sigma = np.array([MISMATCH_AREA / math.sqrt(c.w * c.l) for c in cells])
-                errors[(branch.name, half)] = generator.normal(0.0, 1.0, len(cells)) * sigma
-    return errors
-
-
-def half_values(branch, area, errors):
+def half_values(branch, area, errors=None):
     """(cell, value) of every cell of each half, with its drawn error."""
     out = {}
     for half in ("P", "N"):
         cells = branch.halves[half]
-        values = np.array([c.value(area) for c in cells]) * (1 + errors[(branch.name, half)])
+        drawn = errors[(branch.name, half)] if errors else np.zeros(len(cells))
+        values = np.array([c.value(area) for c in cells]) * (1 + drawn)
         out[half] = list(zip(cells, values))
     return out
 
 
 def branch_units(branch, area=CAP_AREA_TYPICAL, errors=None):
     """Signed count of a branch in main units, the mean of its two halves."""
-    errors = errors or draws([branch], 0)
     halves = half_values(branch, area, errors)
     total = np.mean([sum(v for _, v in halves[h]) for h in ("P", "N")])
     return branch.sign * total / unit_value(area)
 
 
-def counts(branches, area=CAP_AREA_TYPICAL, seed=0, whole=False, wiring=0.0):
+def counts(branches, area=CAP_AREA_TYPICAL, errors=None, whole=False, wiring=0.0):
     """Model counts: main units with their sign, the trim branches in LSB units.
 
-    A differential signal sees the mean of the two halves. whole rounds the
-    main-unit counts to integers, as the design sets them. wiring (F) is
-    added to C0 of every trim branch.
+    errors holds the relative error of every cell (kit_errors), or None for
+    nominal values. A differential signal sees the mean of the two halves.
+    whole rounds the main-unit counts to integers, as the design sets them.
+    wiring (F) is added to C0 of every trim branch.
     """
-    errors = draws(branches, seed)
     out = {}
     lsb = None
     for branch in branches:
@@ -356,6 +346,182 @@ def counts(branches, area=CAP_AREA_TYPICAL, seed=0, whole=False, wiring=0.0):
         raise ModelError("no trim branch in the integrators")
     out["trim_lsb"] = lsb / unit_value(area)
     return out
+
+
+# ============================================================================
+# The kit's draw of every capacitor
+# ============================================================================
+# The kit draws the mismatch of each cap_cmim from one seeded sequence while
+# ngspice reads the deck, so a unit's draw depends on every draw before it.
+# The draw is therefore read from the response bench's own deck on the same
+# header and netlist, with its analyses taken out, and matches the transistor
+# run of that sample unit for unit.
+DUT = "xdut"                                   # the filter's instance in benches/harness.inc
+DRAWN = ("scale", "w", "l")                    # kit's mismatch factor and sides (um) of its capacitor
+ANALYSIS = re.compile(r"^\.(tran|op|ac|dc|noise|tf|pz|sens|disto|four|meas|measure|print|plot|save|probe|end)\b",
+                      re.I)
+DRAWN_LINE = re.compile(r"^@c\.(\S+)\.c1\[(\w+)\]\s*=\s*(\S+)\s*$", re.M)
+
+
+def bench_deck(header, netlist, circuits=CIRCUITS):
+    """The response bench's deck on the header and netlist; leaf cells that the netlist lacks come from circuits/."""
+    from parlad import filterbench           # imports this module
+
+    text = filterbench.deck("response", header, netlist, filterbench.ATTEMPTS[0], root=ROOT)
+    defined = spice.defined_subckts(netlist) if Path(netlist).exists() else set()
+    missing = []
+    for line in RESPONSE_DECK.read_text().splitlines():
+        m = re.match(r"^\.include\s+circuits/(\S+)\.spice", line, re.I)
+        if m and m.group(1) not in filterbench.LEVELS and m.group(1) not in defined:
+            missing.append(f".include {Path(circuits).resolve() / (m.group(1) + '.spice')}")
+    lines = text.splitlines()
+    at = lines.index(f".include {netlist}") + 1
+    return "\n".join(lines[:at] + missing + lines[at:]) + "\n"
+
+
+def draw_deck(deck, paths):
+    """A deck without its analyses, measures and control section, which prints the draw of each cap_cmim path.
+
+    ngspice's device listing cuts long instance names, so every capacitor is
+    printed by its own name.
+    """
+    out, dropping, control = [], False, False
+    for number, line in enumerate(deck.splitlines()):
+        head = line.strip()
+        if number == 0:
+            out.append(line)
+            continue
+        if control:
+            control = not head.lower().startswith(".endc")
+            continue
+        if head.lower().startswith(".control"):
+            control = True
+            continue
+        if head.startswith("+") and dropping:
+            continue
+        dropping = bool(ANALYSIS.match(head))
+        if not dropping:
+            out.append(line)
+    prints = ["print " + " ".join(f"@c.{path}.c1[{key}]" for key in DRAWN) for path in paths]
+    # quit ends the run before batch mode asks for an analysis
+    return "\n".join(out + [".control", *prints, "quit", ".endc", ".end"]) + "\n"
+
+
+def read_draws(log, paths):
+    """Path -> (scale, w, l) of every cap_cmim asked for; a missing, doubled or garbled value raises."""
+    found = {}
+    for path, key, text in DRAWN_LINE.findall(log):
+        path = path.lower()
+        if key not in DRAWN:
+            continue
+        if (path, key) in found:
+            raise ModelError(f"draw run: {key} of {path} is printed twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise ModelError(f"draw run: {key} of {path} is {text!r}")
+        if not (math.isfinite(value) and value > 0):
+            raise ModelError(f"draw run: {key} of {path} is {value}")
+        found[(path, key)] = value
+    draws = {}
+    for path in paths:
+        missing = [key for key in DRAWN if (path.lower(), key) not in found]
+        if missing:
+            raise ModelError(f"draw run: no {', '.join(missing)} of {path}")
+        draws[path] = tuple(found[(path.lower(), key)] for key in DRAWN)
+    return draws
+
+
+def integrator_instances(circuits=CIRCUITS):
+    """Instance name in parlad.spice of every integrator, in lower case."""
+    found = {}
+    for line in joined_lines((Path(circuits) / "parlad.spice").read_text()):
+        words = line.split()
+        if words and words[0].upper().startswith("X") and re.fullmatch(r"int\d", words[-1].lower()):
+            found[words[-1].upper()] = words[0].lower()
+    if sorted(found) != sorted(dsg.INTEGRATORS):
+        raise ModelError(f"parlad.spice instantiates {sorted(found)}, expected every integrator once")
+    return found
+
+
+def subckt_body(text, name):
+    """Lines of one .subckt in a netlist text, or None when the text does not define it."""
+    m = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b", text)
+    return joined_lines(m.group(0)) if m else None
+
+
+def defines(netlist, name):
+    """Whether a cell netlist defines the subcircuit, as a drawn INT1 arrives extracted."""
+    return Path(netlist).exists() and name.lower() in spice.defined_subckts(netlist)
+
+
+def simulated_caps(netlist, circuits=CIRCUITS):
+    """(integrator, path, nets, w, l) of every cap_cmim of the integrators as ngspice reads them.
+
+    An integrator comes from the netlist when it defines it (INT1 extracted),
+    else from circuits/, as the bench deck takes it.
+    """
+    instances = integrator_instances(circuits)
+    cells_text = Path(netlist).read_text() if Path(netlist).exists() else ""
+    out = []
+    for name in dsg.INTEGRATORS:
+        body = subckt_body(cells_text, name.lower())
+        if body is None:
+            body = subckt_body((Path(circuits) / f"{name.lower()}.spice").read_text(), name.lower())
+        if body is None:
+            raise ModelError(f"no .subckt {name.lower()} in {netlist} or circuits/")
+        for line in body:
+            if found := cap_line(line):
+                cap, a, b, w, l = found
+                out.append((name, f"{DUT}.{instances[name]}.{cap.lower()}", frozenset((a, b)), w, l))
+    return out
+
+
+def kit_errors(branches, caps, draws):
+    """Relative error of every cell of the branches, from the drawn caps.
+
+    Units that join the same two nets at the same size are in parallel, so
+    they are matched by nets and size. Every cell must find exactly one drawn
+    unit, and no drawn unit of such a group may be left over.
+    """
+    pools = {}
+    for name, path, nets, w, l in caps:
+        scale, drawn_w, drawn_l = draws[path]
+        if not (math.isclose(drawn_w, w, rel_tol=1e-5) and math.isclose(drawn_l, l, rel_tol=1e-5)):
+            raise ModelError(f"{path} is {w:g} x {l:g} um in the netlist, {drawn_w:g} x {drawn_l:g} um in the run")
+        pools.setdefault((name, nets, round(w, 4), round(l, 4)), []).append(scale)
+    errors, used = {}, set()
+    for branch in branches:
+        for half in ("P", "N"):
+            values = []
+            for cell in branch.halves[half]:
+                key = (branch.integrator, frozenset(cell.nets), round(cell.w, 4), round(cell.l, 4))
+                if not pools.get(key):
+                    raise ModelError(f"{branch.name}: fewer drawn units between {' and '.join(sorted(cell.nets))} "
+                                     f"({cell.w:g} um) than the schematic has")
+                values.append(pools[key].pop())
+                used.add(key)
+            errors[(branch.name, half)] = np.array(values) - 1.0
+    for key in used:
+        if pools[key]:
+            raise ModelError(f"{key[0]}: {len(pools[key])} more units between {' and '.join(sorted(key[1]))} "
+                             f"in the netlist than in the schematic")
+    return errors
+
+
+def kit_draw(folder, header, netlist, branches, circuits=CIRCUITS):
+    """Relative error of every cell as the kit draws it on the header: one ngspice run, no analysis."""
+    caps = simulated_caps(netlist, circuits)
+    paths = [path for _, path, *_ in caps]
+    try:
+        log = spice.run_in(folder, draw_deck(bench_deck(header, netlist, circuits), paths))
+    except spice.SimulationError as error:
+        raise ModelError(str(error))
+    return kit_errors(branches, caps, read_draws(log, paths))
+
+
+def largest_error_pct(errors):
+    return 100 * max(float(np.max(np.abs(values))) for values in errors.values() if len(values))
 
 
 # ============================================================================
@@ -598,7 +764,7 @@ def centre_khz(executable, folder, params, code):
 # The model against a transistor run
 # ============================================================================
 def model_figures(folder, header_text, netlist, vdd, vddd, transistor_f0_hz):
-    """Block runs at the corner, then the model on the response bench's multitone.
+    """Block runs and the capacitors' draw at the corner, then the model on the response bench's multitone.
 
     vdd and vddd must be those that the header sets; the model itself has
     no supply but through the OTA figures.
@@ -609,13 +775,15 @@ def model_figures(folder, header_text, netlist, vdd, vddd, transistor_f0_hz):
         raise ModelError(f"the header's vdd is {given[-1] if given else None}, the corner's is {vdd}")
     start = cpu_seconds()
     otas = block_figures(folder / "blocks", header_text, netlist)
-    capacitors = counts(read_branches(), cap_area(header_text), wiring=INPUT_WIRING)
-    params = params_text(capacitors, otas, note="response bench corner")
+    branches = read_branches()
+    errors = kit_draw(folder / "draws", header_text, netlist, branches)
+    capacitors = counts(branches, cap_area(header_text), errors, wiring=INPUT_WIRING)
+    params = params_text(capacitors, otas, note="response bench corner, capacitors as the kit draws them")
     executable = compile_model(folder)
     f0 = centre_khz(executable, folder / "multitone", params, dsg.TRIM_NOMINAL)
     cpu = cpu_seconds() - start
     return {"model_f0_khz": f0, "model_f0_err_pct": 100 * abs(f0 * 1e3 / transistor_f0_hz - 1),
-            "model_cpu_s": cpu}
+            "model_cap_draw_pct": largest_error_pct(errors), "model_cpu_s": cpu}
 
 
 # ============================================================================

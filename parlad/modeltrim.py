@@ -3,8 +3,9 @@
 # ============================================================================
 """Command bench: the trim procedure of parlad.trim on the model.
 
-Capacitor errors are drawn for every unit from SIGNOFF_SEED, the OTA
-figures come from block runs with the sample's own mismatch at the trim
+Every capacitor unit takes the value that the kit draws for it on the
+sample's header, read from the response bench's deck on this netlist. The
+OTA figures come from block runs with the sample's own mismatch at the trim
 point (3.3 V, 27 C, the corner's process and passives) and at the corner.
 The code is picked from the gain at the trim point and held at the corner.
 """
@@ -19,15 +20,12 @@ from parlad import spice
 from parlad import trim
 
 
-def seed_of(environment):
-    text = environment.get("SIGNOFF_SEED", "")
-    return int(text) if text.strip() else 0
-
-
-def run(folder, header, netlist, vdd, vddd, seed):
+def run(folder, header, netlist, vdd, vddd):
     start = model.cpu_seconds()
     folder = Path(folder)
-    capacitors = model.counts(model.read_branches(), model.cap_area(header), seed, wiring=model.INPUT_WIRING)
+    branches = model.read_branches()
+    errors = model.kit_draw(folder / "draws", header, netlist, branches)
+    capacitors = model.counts(branches, model.cap_area(header), errors, wiring=model.INPUT_WIRING)
 
     # ---------------------------------------------------------------- OTAs at the corner and the trim point
     corner = model.block_figures(folder / "blocks_corner", header, netlist)
@@ -36,7 +34,7 @@ def run(folder, header, netlist, vdd, vddd, seed):
     else:
         at_trim = model.block_figures(folder / "blocks_trim", model.at_trim_point(header), netlist)
     executable = model.compile_model(folder)
-    note = f"seed {seed}" if seed else "no capacitor mismatch"
+    note = "capacitors as the kit draws them"
     trim_params = model.params_text(capacitors, at_trim, note=f"trim point, {note}")
     corner_params = model.params_text(capacitors, corner, note=f"corner, {note}")
 
@@ -47,8 +45,13 @@ def run(folder, header, netlist, vdd, vddd, seed):
     gain_db = model.tone_gain_db(executable, folder / "hold", corner_params, code)
     untrimmed_db = model.tone_gain_db(executable, folder / "untrimmed", corner_params, nominal)
     f0_khz = model.centre_khz(executable, folder / "multitone", corner_params, code)
+
+    # The draw is that of the response bench's sample only when this netlist
+    # carries the extracted INT1; the schematic INT1 gives the kit's draw of
+    # another deck.
     return {"gain_db": gain_db, "pick_db": pick_db, "code": code, "untrimmed_db": untrimmed_db,
-            "f0_khz": f0_khz, "cpu_s": model.cpu_seconds() - start}
+            "f0_khz": f0_khz, "cap_draw_pct": model.largest_error_pct(errors),
+            "int1_extracted": float(model.defines(netlist, "int1")), "cpu_s": model.cpu_seconds() - start}
 
 
 def main():
@@ -58,7 +61,7 @@ def main():
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
-        figures = run(folder, header, netlist, vdd, vddd, seed_of(os.environ))
+        figures = run(folder, header, netlist, vdd, vddd)
     except (KeyError, ValueError, ms.MeasurementError, spice.SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -9,17 +9,20 @@ transient, so this is an estimate:
         its two phases, weighted by the noise gain of its integrator;
   OTA   each OTA's .noise in each phase is integrated over its whole
         closed-loop bandwidth, because sampling folds all of it below fs/2.
-        At the end of the phase it is frozen as charge: on the capacitors that
-        leave its summing node (C beta v), and on every capacitor that samples
-        its output (C v) into the integrator that it feeds. Each charge is
-        weighted by that integrator's noise gain. The output OTA's phi1 noise
-        also reaches the output sample directly.
+        The sample v at the end of the phase is one injection into the
+        z-domain model of the filter: the charge that the capacitors leaving
+        the summing node take off its island (C beta v, and C (beta - 1) v
+        on a damping capacitor), which moves the integrator's output from the
+        next period on, and at the end of phi1 the output itself as every
+        other integrator reads it in that instant, and as the output sample.
 """
 import math
-import re
 import os
+import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from parlad import design as dsg
 from parlad import loops
@@ -52,22 +55,58 @@ def ktc_square(kt, switched, gains, scale=1.0):
     return sum(2 * kt * switched[name] * scale * gains[name] * 2 for name in switched)
 
 
-def ota_share(sigma, beta, leaving, gain, samplers=(), direct=False, scale=1.0):
-    """Output variance from one OTA's noise sigma frozen at the end of one phase.
+def island_charge(beta, leaving, damping):
+    """Charge a volt of OTA output noise that the capacitors leaving the summing node take off its island.
 
-    leaving: switched capacitance that leaves the summing node, weighted by
-    beta and the noise gain of its integrator; samplers: (capacitance, noise
-    gain) of every capacitor that samples the OTA's output; direct: the
-    output OTA, whose noise also reaches the output sample itself.
+    leaving: capacitance whose left plate sits on a quiet node, which leaves
+    with C beta v; damping: capacitance whose left plate sits on the OTA's
+    own output, which leaves with C (beta - 1) v.
     """
-    if not (sigma >= 0 and beta > 0 and leaving >= 0 and gain >= 0):
-        raise ms.MeasurementError("OTA noise, feedback factor, capacitance or noise gain out of range")
-    share = (leaving * scale * beta * sigma) ** 2 * gain
-    for value, target_gain in samplers:
-        share += (value * scale * sigma) ** 2 * target_gain
-    if direct:
-        share += sigma ** 2
-    return share
+    if not (0 < beta <= 1 and leaving >= 0 and damping >= 0):
+        raise ms.MeasurementError(f"feedback factor {beta} or capacitance {leaving}, {damping} out of range")
+    return beta * leaving - (1 - beta) * damping
+
+
+def injection_gain(a0, a1, row, island, output, read=True, direct=0.0, fs=dsg.FS, points=4001):
+    """Mean-square output, 0 to fs/2, for a white OTA noise sample of unit variance.
+
+    a0, a1: the filter as (A0 + A1 z^-1) x = drive, in charge; row: the
+    node of the noisy OTA. The island charge acts on its own integrator one
+    period later. With read, every other integrator reads the noisy node in
+    the instant of the sample through its coefficients of that node; direct
+    weighs the output sample itself.
+    """
+    a0, a1 = np.asarray(a0, dtype=float), np.asarray(a1, dtype=float)
+    if not (np.all(np.isfinite(a0)) and np.all(np.isfinite(a1)) and math.isfinite(island)):
+        raise ms.MeasurementError("the filter's matrices or the island charge are not finite")
+    freqs = np.linspace(0, fs / 2, points)
+    squares = np.empty(points)
+    for k, f in enumerate(freqs):
+        zinv = np.exp(-2j * math.pi * f / fs)
+        drive = -(a0[:, row] + a1[:, row] * zinv) if read else np.zeros(len(a0), dtype=complex)
+        drive[row] = island * zinv
+        response = np.linalg.solve(a0 + a1 * zinv, drive)[output] + direct
+        squares[k] = abs(response) ** 2
+    return float(np.trapezoid(squares, freqs) / (fs / 2))
+
+
+def phase_caps(integrator, phase):
+    """(leaving, damping) capacitance of one integrator at the end of a phase.
+
+    Direct and damping branches leave the summing node at the end of phi1,
+    delayed branches at the end of phi2; unswitched ones never leave.
+    """
+    kinds = {"p1": ("direct",), "p2": ("delayed",)}[phase]
+    leaving = sum(br.value for br in integrator.branches if br.kind in kinds)
+    damping = sum(br.value for br in integrator.branches if br.kind == "damping") if phase == "p1" else 0.0
+    return leaving, damping
+
+
+def ota_square(sigma, gain):
+    """Output variance of one OTA's noise sigma in one phase."""
+    if not (sigma >= 0 and gain >= 0 and math.isfinite(gain)):
+        raise ms.MeasurementError(f"OTA noise {sigma} or noise gain {gain} out of range")
+    return sigma ** 2 * gain
 
 
 def switched_capacitance(circuits="circuits"):
@@ -79,40 +118,6 @@ def switched_capacitance(circuits="circuits"):
         per[name] = sum(v for c, a, b, v in half if "sumn" not in (a, b))
         total += 2 * sum(v for *_, v in half)
     return per, total
-
-
-def samplers(circuits="circuits"):
-    """Capacitors that sample each OTA output at the end of phi1, with the integrator they feed."""
-    driver_of = {"v1": "INT1", "vx": "INT2", "vo": "INT3", "i1": "INT4", "i2": "INT5"}
-    out = {name: [] for name in dsg.INTEGRATORS}
-    for name in dsg.INTEGRATORS:
-        _, caps, switches = sizing.read(Path(circuits) / f"{name.lower()}.spice")
-        for cname, a, b, value in caps:
-            if not cname.upper().endswith("P") or "sumn" in (a, b):
-                continue
-            source = sizing.plate_phase(a, switches).get("p1", "")
-            if source == "outp":
-                out[name].append((name, value))
-            elif source and source[:-1] in driver_of:
-                out[driver_of[source[:-1]]].append((name, value))
-    return out
-
-
-def leaving(circuits="circuits"):
-    """Switched capacitance, damping aside, that leaves each summing node at the end of each phase."""
-    out = {}
-    for name in dsg.INTEGRATORS:
-        _, caps, switches = sizing.read(Path(circuits) / f"{name.lower()}.spice")
-        for phase in ("p1", "p2"):
-            total = 0.0
-            for cname, a, b, value in caps:
-                if not cname.upper().endswith("P") or "sumn" in (a, b):
-                    continue
-                left, right = sizing.plate_phase(a, switches), sizing.plate_phase(b, switches)
-                if right.get(phase) == "sumn" and left.get(phase) != "outp":
-                    total += value
-            out[(name, phase)] = total
-    return out
 
 
 def cap_corner(header):
@@ -138,18 +143,25 @@ def main():
 
     ktc_sq = ktc_square(kt, switched, gains, scale)
 
+    # ---------------------------------------------------------------- one injection an OTA and phase
+    # Every branch samples at the end of phi1, as does the next stage, so
+    # only that phase's sample is read; a phi2 sample acts through its island.
+    a0, a1, _, _ = dsg.system(integrators)
+    by_name = {integ.name: integ for integ in integrators}
+    output = dsg.NODES.index("vo")
     ota_sq = 0.0
-    sampling, leave = samplers(), leaving()
     try:
         for (name, phase), net in loops.networks().items():
             deck = loops.network_deck(name, phase, net, header, netlist, NOISE_ANALYSIS)
             log = loops.run_deck(folder, f"{name.lower()}_{phase}", deck)
             sigma = loops.figure(log, "onoise_total")
             beta = net["cf"] / (net["cf"] + net["cin"] + sizing.OTA_INPUT_CAP)
+            row = dsg.NODES.index(dsg.INTEGRATORS[name][0])
             first = phase == "p1"
-            share = ota_share(sigma, beta, leave[(name, phase)], gains[name],
-                              [(value, gains[target]) for target, value in sampling[name]] if first else (),
-                              direct=first and name == "INT3", scale=scale)
+            island = island_charge(beta, *phase_caps(by_name[name], phase))
+            gain = injection_gain(a0, a1, row, island, output, read=first,
+                                  direct=1.0 if first and row == output else 0.0)
+            share = ota_square(sigma, gain)
             ota_sq += share
             print(f"{name.lower()}_{phase}_out_uv = {sigma * 1e6:.4g}")
             print(f"{name.lower()}_{phase}_share_uv = {math.sqrt(share) * 1e6:.4g}")

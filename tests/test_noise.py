@@ -1,10 +1,12 @@
 # ============================================================================
-# test_noise.py: kT/C and OTA noise sums, capacitor values
+# test_noise.py: kT/C sum, OTA injections, capacitor values
 # ============================================================================
 import math
 
+import numpy as np
 import pytest
 
+from parlad import design as dsg
 from parlad import measure as ms
 from parlad import noise
 from parlad import sizing
@@ -44,34 +46,96 @@ def test_ktc_rejects_bad_input(caps, kt):
         noise.ktc_square(kt, caps, GAINS)
 
 
-# ---------------------------------------------------------------- OTA share
-def test_ota_share_known_answer():
-    # (1 pF x 0.4 x 100 uV)^2 x 1e9 + (0.5 pF x 100 uV)^2 x 2e9 + (100 uV)^2
-    share = noise.ota_share(100e-6, 0.4, 1e-12, 1e9, [(0.5e-12, 2e9)], direct=True)
-    expected = (1e-12 * 0.4 * 100e-6) ** 2 * 1e9 + (0.5e-12 * 100e-6) ** 2 * 2e9 + 100e-6 ** 2
-    assert share == pytest.approx(expected, rel=1e-12)
+# ---------------------------------------------------------------- island charge
+def test_island_charge_known_answer():
+    # 0.4 x 1 pF leaving, 0.6 x 0.5 pF of damping with the opposite sign
+    assert noise.island_charge(0.4, 1e-12, 0.5e-12) == pytest.approx(0.1e-12, rel=1e-12)
+    assert noise.island_charge(0.4, 1e-12, 1e-12) == pytest.approx(-0.2e-12, rel=1e-12)
+    assert noise.island_charge(0.4, 2e-12, 0.5e-12) == pytest.approx(0.5e-12, rel=1e-12)
+    assert noise.island_charge(1.0, 1e-12, 0.5e-12) == pytest.approx(1e-12, rel=1e-12)
 
 
-def test_ota_share_factor_two():
-    base = noise.ota_share(100e-6, 0.4, 1e-12, 1e9)
-    assert noise.ota_share(200e-6, 0.4, 1e-12, 1e9) == pytest.approx(4 * base, rel=1e-12)
-    assert noise.ota_share(100e-6, 0.4, 2e-12, 1e9) == pytest.approx(4 * base, rel=1e-12)
-    assert noise.ota_share(100e-6, 0.4, 1e-12, 2e9) == pytest.approx(2 * base, rel=1e-12)
-    assert noise.ota_share(100e-6, 0.4, 1e-12, 1e9, scale=2.0) == pytest.approx(4 * base, rel=1e-12)
-
-
-def test_ota_share_adds_samplers_and_direct_path():
-    base = noise.ota_share(100e-6, 0.4, 1e-12, 1e9)
-    sampled = noise.ota_share(100e-6, 0.4, 1e-12, 1e9, [(1e-12, 1e9), (1e-12, 1e9)])
-    assert sampled - base == pytest.approx(2 * (1e-12 * 100e-6) ** 2 * 1e9, rel=1e-9)
-    direct = noise.ota_share(100e-6, 0.4, 1e-12, 1e9, direct=True)
-    assert direct - base == pytest.approx(100e-6 ** 2, rel=1e-9)
-
-
-@pytest.mark.parametrize("sigma,beta", [(float("nan"), 0.4), (-1e-6, 0.4), (100e-6, 0.0)])
-def test_ota_share_rejects_bad_input(sigma, beta):
+@pytest.mark.parametrize("beta,leaving,damping", [(0.0, 1e-12, 0.0), (1.2, 1e-12, 0.0),
+                                                  (float("nan"), 1e-12, 0.0), (0.5, -1e-12, 0.0),
+                                                  (0.5, 1e-12, float("nan"))])
+def test_island_charge_rejects_bad_input(beta, leaving, damping):
     with pytest.raises(ms.MeasurementError):
-        noise.ota_share(sigma, beta, 1e-12, 1e9)
+        noise.island_charge(beta, leaving, damping)
+
+
+def test_phase_caps_by_branch_kind():
+    integ = dsg.Integrator("INT1", 1.0, [dsg.Branch("v1", 0.5, "damping", -1), dsg.Branch("in", 0.25, "direct", +1),
+                                         dsg.Branch("in", 0.125, "delayed", +1), dsg.Branch("i1", 2.0, "direct", -1),
+                                         dsg.Branch("vx", 4.0, "unswitched", +1)])
+    assert noise.phase_caps(integ, "p1") == (2.25, 0.5)
+    assert noise.phase_caps(integ, "p2") == (0.125, 0.0)
+
+
+# ---------------------------------------------------------------- one injection through the filter
+def one_integrator(feedback, damping):
+    return np.array([[feedback + damping]]), np.array([[-feedback]])
+
+
+def two_integrators(feedback_a, damping_a, reader, feedback_b, damping_b):
+    """A, damped, read directly by B, damped, whose output is the filter's."""
+    a0 = np.array([[feedback_a + damping_a, 0.0], [-reader, feedback_b + damping_b]])
+    a1 = np.array([[-feedback_a, 0.0], [0.0, -feedback_b]])
+    return a0, a1
+
+
+def two_integrators_variance(feedback_a, damping_a, island, reader, feedback_b, damping_b):
+    """Sum of h^2 for h = g (1 + k u / (1 - a u)) / (1 - b u), u = 1/z, by partial fractions."""
+    a, k = feedback_a / (feedback_a + damping_a), island / (feedback_a + damping_a)
+    b, g = feedback_b / (feedback_b + damping_b), reader / (feedback_b + damping_b)
+    first, second = k / (a - b), (b + k - a) / (b - a)
+    return g ** 2 * (first ** 2 / (1 - a ** 2) + 2 * first * second / (1 - a * b) + second ** 2 / (1 - b ** 2))
+
+
+def test_one_integrator_known_answer():
+    # h = 1, then k a^(n-1) with a = 1/2 and k = 0.25: 1 + k^2 / (1 - a^2)
+    a0, a1 = one_integrator(1.0, 1.0)
+    assert noise.injection_gain(a0, a1, 0, 0.5, 0, direct=1.0) == pytest.approx(1 + 0.0625 / 0.75, rel=1e-9)
+    assert noise.injection_gain(a0, a1, 0, 0.5, 0) == pytest.approx(0.0625 / 0.75, rel=1e-9)
+    # the island of twice the charge gives four times its share
+    assert noise.injection_gain(a0, a1, 0, 1.0, 0) == pytest.approx(4 * 0.0625 / 0.75, rel=1e-9)
+
+
+def test_two_integrators_known_answer():
+    a0, a1 = two_integrators(3.0, 1.0, 1.0, 1.0, 1.0)
+    expected = two_integrators_variance(3.0, 1.0, 0.5, 1.0, 1.0, 1.0)
+    assert expected == pytest.approx(0.4261905, rel=1e-6)
+    assert noise.injection_gain(a0, a1, 0, 0.5, 1) == pytest.approx(expected, rel=1e-9)
+
+
+def test_two_integrators_catch_swapped_sign_and_factor_two():
+    a0, a1 = two_integrators(3.0, 1.0, 1.0, 1.0, 1.0)
+    gain = noise.injection_gain(a0, a1, 0, 0.5, 1)
+    # the island adds to the read sample with its sign, so a swapped sign moves the result by a third
+    swapped = noise.injection_gain(a0, a1, 0, -0.5, 1)
+    assert swapped == pytest.approx(two_integrators_variance(3.0, 1.0, -0.5, 1.0, 1.0, 1.0), rel=1e-9)
+    assert abs(swapped / gain - 1) > 0.3
+    doubled = two_integrators(3.0, 2.0, 1.0, 1.0, 1.0)
+    twice = noise.injection_gain(*doubled, 0, 0.5, 1)
+    assert twice == pytest.approx(two_integrators_variance(3.0, 2.0, 0.5, 1.0, 1.0, 1.0), rel=1e-9)
+    assert abs(twice / gain - 1) > 0.05
+    # twice the reading capacitor doubles every path into B
+    read_twice = noise.injection_gain(*two_integrators(3.0, 1.0, 2.0, 1.0, 1.0), 0, 0.5, 1)
+    assert read_twice == pytest.approx(4 * gain, rel=1e-9)
+    # without the read the island alone is left
+    alone = noise.injection_gain(a0, a1, 0, 0.5, 1, read=False)
+    assert alone < gain
+
+
+def test_injection_rejects_bad_input():
+    a0, a1 = one_integrator(1.0, 1.0)
+    with pytest.raises(ms.MeasurementError):
+        noise.injection_gain(a0, a1, 0, float("nan"), 0)
+    with pytest.raises(ms.MeasurementError):
+        noise.injection_gain(np.array([[float("inf")]]), a1, 0, 0.5, 0)
+    with pytest.raises(ms.MeasurementError):
+        noise.ota_square(float("nan"), 1.0)
+    with pytest.raises(ms.MeasurementError):
+        noise.ota_square(1e-6, -1.0)
 
 
 def test_noise_sum_to_dynamic_range():
