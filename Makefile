@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR ?= /tmp
 
-.PHONY: all typical gmid design netlists sizing check-netlists layout model-thd model-spectrum logic flow test unit signoff clean
+.PHONY: all typical gmid design netlists sizing check-netlists layout model-thd model-spectrum logic flow speed test unit signoff clean
 
 all: typical
 
@@ -62,6 +62,13 @@ logic:
 
 flow:
 	$(PYTHON) -m parlad.flow --work $(TMPDIR)/parlad-flow
+
+# ---------------------------------------------------------------- cost of a whole-filter transient
+# Runs the response, THD and trim decks of REFERENCE and of HEAD side by side
+# in their own work trees and prints each cpu_s, the ratio and every figure.
+REFERENCE ?= 728a0a9
+speed:
+	$(PYTHON) -m parlad.speed --old $(REFERENCE) --new HEAD --out build/speed
 
 # ---------------------------------------------------------------- tests and sign-off
 unit:

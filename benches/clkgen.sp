@@ -16,22 +16,61 @@ VCLK   source 0  pulse(0 {vdd} 50n 1n 1n 124n 250n)
 RCLK   source clk 50
 
 * ----------------------------------------------------------------------------
-* Device and loads
+* Device
 * ----------------------------------------------------------------------------
 XDUT clk p1 p1b p2 p2b p1e p1eb p2e p2eb vdd 0 clkgen
 
-* switch gates of one phase line
-* The filter puts about 130 um2 of switch gate (3.5 fF/um2, 0.45 pF) and
-* 0.3 pF of estimated wire on its heaviest line; 0.9 pF leaves room for the
-* wider switches of larger capacitors.
-CP1   p1   0 0.9p
-CP1B  p1b  0 0.9p
-CP2   p2   0 0.9p
-CP2B  p2b  0 0.9p
-CP1E  p1e  0 0.9p
-CP1EB p1eb 0 0.9p
-CP2E  p2e  0 0.9p
-CP2EB p2eb 0 0.9p
+* ----------------------------------------------------------------------------
+* Line loads of the filter
+* ----------------------------------------------------------------------------
+* Every switch is a tgate with wp = 2 wn. Its clk line drives the main NMOS
+* and the PMOS dummy (wp/2 = wn), its clkb line the main PMOS and the NMOS
+* dummy (wn/2), so a complement line carries about 20% more gate. Summed
+* wn of the switches on each pair of lines:
+*
+*   block      p1/p1b  p2/p2b  p1e/p1eb  p2e/p2eb   um
+*   INT1         24      24       22        22
+*   INT2         20      20       18        18
+*   INT3         81      81       79        79
+*   INT4         14      14       12        12
+*   INT5         24      24       22        22
+*   total       163     163      153       153
+*
+* Each total includes its integrator's CMFB (four switches of wn 0.5u on
+* p1/p1b and four on p2/p2b). The gates are the kit's devices, so their
+* capacitance follows the channel as the line swings. Their channels sit
+* at VDD/2 on the left-plate and CMFB lines and at vcmi on the early lines.
+VLEFT  left  0 pwl(0 0 10n {vdd/2})
+VRIGHT right 0 pwl(0 0 10n 1.2)
+
+XGP1    left  p1   left  0   sg13_hv_nmos w=163u   l=0.45u ng=1   $ main NMOS, sum of wn
+XGP1D   left  p1   left  vdd sg13_hv_pmos w=163u   l=0.4u  ng=1   $ PMOS dummies, sum of wp/2
+XGP1B   left  p1b  left  vdd sg13_hv_pmos w=326u   l=0.4u  ng=1   $ main PMOS, sum of wp
+XGP1BD  left  p1b  left  0   sg13_hv_nmos w=81.5u  l=0.45u ng=1   $ NMOS dummies, sum of wn/2
+XGP2    left  p2   left  0   sg13_hv_nmos w=163u   l=0.45u ng=1   $ as p1
+XGP2D   left  p2   left  vdd sg13_hv_pmos w=163u   l=0.4u  ng=1
+XGP2B   left  p2b  left  vdd sg13_hv_pmos w=326u   l=0.4u  ng=1   $ as p1b
+XGP2BD  left  p2b  left  0   sg13_hv_nmos w=81.5u  l=0.45u ng=1
+XGP1E   right p1e  right 0   sg13_hv_nmos w=153u   l=0.45u ng=1   $ main NMOS, sum of wn
+XGP1ED  right p1e  right vdd sg13_hv_pmos w=153u   l=0.4u  ng=1   $ PMOS dummies, sum of wp/2
+XGP1EB  right p1eb right vdd sg13_hv_pmos w=306u   l=0.4u  ng=1   $ main PMOS, sum of wp
+XGP1EBD right p1eb right 0   sg13_hv_nmos w=76.5u  l=0.45u ng=1   $ NMOS dummies, sum of wn/2
+XGP2E   right p2e  right 0   sg13_hv_nmos w=153u   l=0.45u ng=1   $ as p1e
+XGP2ED  right p2e  right vdd sg13_hv_pmos w=153u   l=0.4u  ng=1
+XGP2EB  right p2eb right vdd sg13_hv_pmos w=306u   l=0.4u  ng=1   $ as p1eb
+XGP2EBD right p2eb right 0   sg13_hv_nmos w=76.5u  l=0.45u ng=1
+
+* wire
+* 300 fF a line runs across the five integrators, and the drawn INT1 adds
+* its own wiring, read from its extraction (all its capacitance on the line).
+CWP1   p1   0 {300f + 141f}
+CWP1B  p1b  0 {300f + 153f}
+CWP2   p2   0 {300f + 155f}
+CWP2B  p2b  0 {300f + 156f}
+CWP1E  p1e  0 {300f + 146f}
+CWP1EB p1eb 0 {300f + 147f}
+CWP2E  p2e  0 {300f + 147f}
+CWP2EB p2eb 0 {300f + 120f}
 
 * every internal node of both phases, for the rail excursion
 .save v(xdut.xphi1.start) v(xdut.xphi1.d1) v(xdut.xphi1.d2) v(xdut.xphi1.earlyb) v(xdut.xphi1.early) v(xdut.xphi1.charge)
@@ -94,14 +133,38 @@ meas tran p1b_tf trig v(p1b) val=$&vtop fall=1 td=290n targ v(p1b) val=$&vbot fa
 meas tran idd_avg avg i(VDD) from=300n to=550n
 
 * figures
-let gap = vector(2)
-let gap[0] = p1_rise - p2_fall
-let gap[1] = p2_rise - p1_fall
+* A switch is on while its true line is high or its complement line is
+* low, so every pair of a phi1 line and a phi2 line that drive switches on
+* one plate is judged: late against late and early against early.
+let gap = vector(16)
+let gap[0]  = p1_rise   - p2_fall
+let gap[1]  = p1_rise   - p2b_rise
+let gap[2]  = p1b_fall  - p2_fall
+let gap[3]  = p1b_fall  - p2b_rise
+let gap[4]  = p2_rise   - p1_fall
+let gap[5]  = p2_rise   - p1b_rise
+let gap[6]  = p2b_fall  - p1_fall
+let gap[7]  = p2b_fall  - p1b_rise
+let gap[8]  = p1e_rise  - p2e_fall
+let gap[9]  = p1e_rise  - p2eb_rise
+let gap[10] = p1eb_fall - p2e_fall
+let gap[11] = p1eb_fall - p2eb_rise
+let gap[12] = p2e_rise  - p1e_fall
+let gap[13] = p2e_rise  - p1eb_rise
+let gap[14] = p2eb_fall - p1e_fall
+let gap[15] = p2eb_fall - p1eb_rise
+set pairs = ( p2/p1 p2b/p1 p2/p1b p2b/p1b p1/p2 p1b/p2 p1/p2b p1b/p2b )
+set pairs = ( $pairs p2e/p1e p2eb/p1e p2e/p1eb p2eb/p1eb p1e/p2e p1eb/p2e p1e/p2eb p1eb/p2eb )
 let gap_min_ns = 1e9*vecmin(gap)
-let gap_early = vector(2)
-let gap_early[0] = p1e_rise - p2e_fall
-let gap_early[1] = p2e_rise - p1e_fall
-let gap_early_min_ns = 1e9*vecmin(gap_early)
+let gap_early_min_ns = 1e9*vecmin(gap[8,15])
+let k = 0
+set least = none
+foreach pair $pairs
+  if gap[k] = vecmin(gap)
+    set least = $pair
+  end
+  let k = k + 1
+end
 let lead = vector(2)
 let lead[0] = p1_fall - p1e_fall
 let lead[1] = p2_fall - p2e_fall
@@ -308,6 +371,7 @@ let rail[83] = -rmin41
 let rail_mv = 1000*vecmax(rail)
 
 echo "gap_min_ns = $&gap_min_ns"
+echo "least gap from $least (off/on)"
 echo "gap_early_min_ns = $&gap_early_min_ns"
 echo "early_lead_min_ns = $&early_lead_min_ns"
 echo "early_lead_max_ns = $&early_lead_max_ns"

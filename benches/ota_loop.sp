@@ -8,22 +8,25 @@ ota_loop: loop gains of one OTA in capacitive feedback with its SC CMFB
 *
 * The SC CMFB has no DC path, so the cmfb pin is fed vbias + (output CM -
 * vcm) through a 1 GH inductor, which is the loop's steady state and open at
-* every frequency that matters. Each summing node returns through 1 Tohm to
-* vcmi plus half the differential output of its feedback side, so the pair
-* sits at vcmi whatever the output common mode does.
+* every frequency that matters. Each summing node returns through 10 Mohm
+* to vcmi plus the offset of its feedback side's output from vcm, so the
+* pair sits at vcmi whatever the output common mode does. With the
+* integrator's switches on the summing node, their junction gmin rivals a
+* 1 Gohm return, and the operating point at +-0.8 V failed at ss_cold. The
+* return's pole lies below 10 kHz, far under every crossing.
+*
+* The subcircuit loop_network is the OTA's own integrator without its OTA
+* and CMFB, which parlad/stability.py writes from the integrator netlist
+* into each deck.
 .include circuits/tgate.spice
 .include circuits/cmfb.spice
 .include circuits/ota.spice
 .include circuits/bias.spice
+.include circuits/trimcap.spice
 
 * ---------------------------------------------------------------- network
 .param itail=100u
-.param scl={itail/100u}
-.param beta=0.4
-.param cleff={3p*scl}
-.param cf={1p*scl}
-.param cin={cf*(1/beta-1)}
-.param cload={cleff-cf*(1-beta)}
+.param cload=1p
 .param cmcs=400f
 .param cmcr=100f
 .param phase=1
@@ -49,15 +52,15 @@ Ibn1 0   gn1 dc 0 ac 0
 Vbn2 gn2 bn2 dc 0 ac 0
 Ibn2 0   gn2 dc 0 ac 0
 
-* ---------------------------------------------------------------- feedback, outn to inp and outp to inn
-Cfp  outn fbp {cf}
-Cip  fbp  vcm {cin}
-Cfn  outp fbn {cf}
-Cin  fbn  vcm {cin}
+* ---------------------------------------------------------------- integrator network, switches held
+* Every switch of the integrator is held on or off as in this phase, so the
+* sampling capacitors reach the summing nodes through their switches. The
+* other integrators' branches that sample these outputs are cload.
+XNET fbp fbn outp outn vcm vcmi p1 p1b p2 p2b p1e p1eb p2e p2eb c0 c1 c2 c3 c4 vdd 0 loop_network
 Erp  dcp  0   vol='v(vcmi) + v(outn) - v(vcm)'
-Rfp  dcp  fbp 1G
+Rfp  dcp  fbp 10Meg
 Ern  dcn  0   vol='v(vcmi) + v(outp) - v(vcm)'
-Rfn  dcn  fbn 1G
+Rfn  dcn  fbn 10Meg
 Vdp  gip  fbp dc 0 ac 0
 Idp  0    gip dc 0 ac 0
 Vdn  gin  fbn dc 0 ac 0 180
@@ -67,14 +70,25 @@ Cln  outn 0 {cload}
 
 * ---------------------------------------------------------------- SC CMFB, switches held
 XCM  outp outn cmc vcm vbias p1 p1b p2 p2b vdd 0 cmfb cs={cmcs} cr={cmcr}
-Vp1  p1  0 {phase == 1 ? vdd : 0}
-Vp1b p1b 0 {phase == 1 ? 0 : vdd}
-Vp2  p2  0 {phase == 1 ? 0 : vdd}
-Vp2b p2b 0 {phase == 1 ? vdd : 0}
+Vp1   p1   0 {phase == 1 ? vdd : 0}
+Vp1b  p1b  0 {phase == 1 ? 0 : vdd}
+Vp2   p2   0 {phase == 1 ? 0 : vdd}
+Vp2b  p2b  0 {phase == 1 ? vdd : 0}
+Vp1e  p1e  0 {phase == 1 ? vdd : 0}
+Vp1eb p1eb 0 {phase == 1 ? 0 : vdd}
+Vp2e  p2e  0 {phase == 1 ? 0 : vdd}
+Vp2eb p2eb 0 {phase == 1 ? vdd : 0}
 Vcb  cmo cmc dc 0 ac 0
 Icb  0   cmo dc 0 ac 0
 Ecs  cms 0 vol='v(vbias) + (v(outp) + v(outn))/2 - v(vcm)'
 Lcs  cms cmo 1G
+
+* nominal code 15 after the level shifters
+Vc0  c0 0 {vdd}
+Vc1  c1 0 {vdd}
+Vc2  c2 0 {vdd}
+Vc3  c3 0 {vdd}
+Vc4  c4 0 0
 
 * The held CMFB switches stall gmin and source stepping at ss_cold, and the
 * transient fallback then lands with the pair in triode, so the operating

@@ -10,7 +10,8 @@ Parlad bias start-up from zero supply
 * Supply ramp
 * ----------------------------------------------------------------------------
 .param tramp=1u
-VSUP  supply 0      pwl(0 0 {tramp} {vdd})
+VSUP  ramp   0      pwl(0 0 {tramp} {vdd})
+VHOLD supply ramp   dc 0
 RSUP  supply vdd    1
 
 * ----------------------------------------------------------------------------
@@ -40,6 +41,12 @@ XCPKT plate  vcm    cap_cmim w=8.12u l=8.12u
 IVCMI vcmi   0      pwl(0 0 {tdrive} 0 {tdrive+10n} 100u {tdrive+5u} 100u {tdrive+5u+10n} -100u
 +                       {tdrive+10u} -100u {tdrive+10u+10n} 0)
 
+* VCM loop
+* The error amplifier compares vcm with its divider vcmr. An AC current
+* into vcmr gives the closed-loop response H = vcm/vcmr, and the loop gain
+* is then T = H/(1 - H) = vcm/(vcmr - vcm).
+IVCMR 0 xbias.vcmr dc 0 ac 1u
+
 .save i(vprobe) i(vsup) v(supply) v(vdd) v(vcm) v(vcmi) v(vbias) v(vrn) v(vrp) v(vbp)
 .save v(ibias1) v(ibias2) v(ibias3) v(ibias4) v(ibias5)
 .save @n.xbias.xms1.nsg13_hv_pmos[ids] @n.xbias.xms2.nsg13_hv_nmos[ids]
@@ -66,6 +73,9 @@ tran 20n 52u uic
 meas tran m_iref find i(vprobe) at=51u
 meas tran m_vcm0 find v(vcm) at=30.9u
 meas tran m_vcm1 max v(vcm) from=31u to=32u
+meas tran m_vcm_end find v(vcm) at=21u
+meas tran m_vdd_end find v(vdd) at=21u
+meas tran m_vcmi_end find v(vcmi) at=21u
 let final = 0.9 * m_iref
 meas tran m_t90 when i(vprobe) = $&final cross = 1
 let top = v(supply)[length(v(supply)) - 1]
@@ -77,6 +87,8 @@ let ramp_1us_us = 1e6*(m_r90 - m_r10)/0.8
 let iref_1us_ua = 1e6*m_iref
 let vcm_step_mv = 1e3*(m_vcm1-m_vcm0)
 let t90_1us_us = 1e6*m_t90
+let vcm_error_1us_mv = 1e3*(m_vcm_end - m_vdd_end/2)
+let vcmi_1us_v = m_vcmi_end
 foreach n $nodes
   let above = 1e3*vecmax(v($n) - v(vdd))
   let below = -1e3*vecmin(v($n))
@@ -94,6 +106,8 @@ echo "iref_1us_ua = $&iref_1us_ua"
 echo "t90_1us_us = $&t90_1us_us"
 echo "ramp_1us_us = $&ramp_1us_us"
 echo "vcm_step_mv = $&vcm_step_mv"
+echo "vcm_error_1us_mv = $&vcm_error_1us_mv"
+echo "vcmi_1us_v = $&vcmi_1us_v"
 
 * ---- 1 ms ramp, then the vcmi drive
 alterparam tramp=1m
@@ -101,6 +115,8 @@ reset
 tran 0.1u 1.08m uic
 meas tran m_iref find i(vprobe) at=1.05m
 meas tran m_vcm find v(vcm) at=1.02m
+meas tran m_vdd_end find v(vdd) at=1.02m
+meas tran m_vcmi_end find v(vcmi) at=1.02m
 meas tran m_idd find i(vsup) at=1.02m
 meas tran m_vbias find v(vbias) at=1.02m
 meas tran m_leak find @n.xbias.xms1.nsg13_hv_pmos[ids] at=1.02m
@@ -129,6 +145,8 @@ let vcmi_sink_mv = 1e3*(m_sunk - m_vcmi)
 let start_leak_ua = 1e6*abs(m_leak)
 let start_inject_na = 1e9*abs(m_inject)
 let t90_1ms_us = 1e6*m_t90
+let vcm_error_1ms_mv = 1e3*(m_vcm - m_vdd_end/2)
+let vcmi_1ms_v = m_vcmi_end
 let rail = 0
 foreach n $nodes
   let above = 1e3*vecmax(v($n) - v(vdd))
@@ -151,6 +169,8 @@ echo "iref_1ms_ua = $&iref_1ms_ua"
 echo "t90_1ms_us = $&t90_1ms_us"
 echo "ramp_1ms_us = $&ramp_1ms_us"
 echo "vcm_v = $&vcm_v"
+echo "vcm_error_1ms_mv = $&vcm_error_1ms_mv"
+echo "vcmi_1ms_v = $&vcmi_1ms_v"
 echo "vcmi_v = $&vcmi_v"
 echo "vcmi_source_mv = $&vcmi_source_mv"
 echo "vcmi_sink_mv = $&vcmi_sink_mv"
@@ -159,6 +179,34 @@ echo "idd_ua = $&idd_ua"
 echo "start_leak_ua = $&start_leak_ua"
 echo "start_inject_na = $&start_inject_na"
 echo "rail_mv = $&rail_mv"
+
+* ---- VCM loop at the settled supply
+* The ramp source reads zero at the operating point, so the series source
+* holds the supply. A reference that is not running voids the margin.
+alter vhold dc = $&top
+op
+let iref_op = 1e6*i(vprobe)
+set iref_op_ua = $&iref_op
+ac dec 40 1 1g
+let loop = v(vcm)/(v(xbias.vcmr) - v(vcm))
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+let m_loop_fc = -1
+let m_loop_phc = 0
+meas ac m_loop_fc when loop_db = 0 fall = last
+meas ac m_loop_phc find loop_deg at = $&m_loop_fc
+let vcm_loop_pm_deg = -999
+if m_loop_fc gt 0
+  if $iref_op_ua gt 5
+    let vcm_loop_pm_deg = 180 + m_loop_phc
+  end
+end
+let vcm_loop_fc_khz = m_loop_fc/1e3
+let vcm_loop_dc_db = loop_db[0]
+echo "iref_op_ua = $iref_op_ua"
+echo "vcm_loop_dc_db = $&vcm_loop_dc_db"
+echo "vcm_loop_fc_khz = $&vcm_loop_fc_khz"
+echo "vcm_loop_pm_deg = $&vcm_loop_pm_deg"
 .endc
 
 .end

@@ -11,8 +11,14 @@ Parlad trim array: charge of the INT1 input branch for every code
 * The code counts up one step every 500 ns (two clock periods), driven at
 * vddd levels into the level shifters. The input sits 0.5 V above VCM, so
 * each branch moves 0.5 V times its capacitance once a period. The charge
-* of the second period of each slot is taken.
+* of the second period of each slot is taken. As in INT1, the summing
+* nodes, the idle right plates and the idle bits sit at vcmi.
 .param slot=500n period=250n unit=2.11u
+
+* The bias block holds vcmi at 1.18 to 1.28 V over the corners (start-up
+* bench). Its operating point does not converge beside the level-shifter
+* latches, so the level is set here.
+.param vcmi=1.2
 
 * ---------------------------------------------------------------- supplies
 VSUP   vdd    0 {vdd}
@@ -21,6 +27,8 @@ VREF   vcmsrc 0 {vdd/2}
 RREF   vcmsrc vcm 10
 VIN    insrc  0 {vdd/2 + 0.5}
 RIN    insrc  inp 500
+VREFI  vcmisrc 0 {vcmi}
+RREFI  vcmisrc vcmi 10
 
 * ---------------------------------------------------------------- phases, 4 MHz, non-overlapping
 VP1    p1   0 pulse(0 {vdd} 5n   1n 1n 113n {period})
@@ -52,18 +60,18 @@ XLS4   code4 c4 vddd vdd 0 lvlshift
 * ---------------------------------------------------------------- direct term, transfers in phi1
 XSAA   inp  la   p1  p1b  vdd 0 tgate wn=1u wp=2u
 XSAB   vcm  la   p2  p2b  vdd 0 tgate wn=1u wp=2u
-XTA    la   ra   c0 c1 c2 c3 c4 vcm vdd 0 trimcap unit_w={unit}
+XTA    la   ra   c0 c1 c2 c3 c4 vcmi vdd 0 trimcap unit_w={unit}
 XRAS   ra   suma p1e p1eb vdd 0 tgate wn=1u wp=2u
-XRAV   ra   vcm  p2e p2eb vdd 0 tgate wn=1u wp=2u
-VSUMA  suma vcm  0
+XRAV   ra   vcmi p2e p2eb vdd 0 tgate wn=1u wp=2u
+VSUMA  suma vcmi 0
 
 * ---------------------------------------------------------------- delayed term, samples in phi1, transfers in phi2
 XSBA   inp  lb   p1  p1b  vdd 0 tgate wn=1u wp=2u
 XSBB   vcm  lb   p2  p2b  vdd 0 tgate wn=1u wp=2u
-XTB    lb   rb   c0 c1 c2 c3 c4 vcm vdd 0 trimcap unit_w={unit}
-XRBV   rb   vcm  p1e p1eb vdd 0 tgate wn=1u wp=2u
+XTB    lb   rb   c0 c1 c2 c3 c4 vcmi vdd 0 trimcap unit_w={unit}
+XRBV   rb   vcmi p1e p1eb vdd 0 tgate wn=1u wp=2u
 XRBS   rb   sumb p2e p2eb vdd 0 tgate wn=1u wp=2u
-VSUMB  sumb vcm  0
+VSUMB  sumb vcmi 0
 
 * ---------------------------------------------------------------- charge meters, 1 V reads 1 pC
 FQA    0 qa VSUMA 1

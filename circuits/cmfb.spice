@@ -4,8 +4,8 @@
 * At rest each Cs holds vcm - vbias, so the output common mode settles at vcm
 * plus the difference between the cmfb voltage the OTA needs and vbias. The
 * node cmfb has no DC path, so every transient starts from a known state.
-* The dummies of the phi2 switches face cmfb, whose charge counts; turning
-* them round made the common-mode error worse.
+* Every switch has its dummies (side b of tgate) on its Cr plate, so no
+* dummy sits on vcm, vbias, an output or cmfb.
 .subckt cmfb outp outn cmfb vcm vbias p1 p1b p2 p2b vdd vss cs=400f cr=100f wn=0.5u wp=1u
 .param ws={(sqrt(0.0256+6*cs/1f)-0.16)/3*1u}
 .param wr={(sqrt(0.0256+6*cr/1f)-0.16)/3*1u}

@@ -3,7 +3,7 @@
 # plots.py: datasheet plots and results table from sign-off runs
 # ============================================================================
 """Usage:
-    python3 doc/plots.py --signoff build/signoff/parlad --layout build/layout/int1.gds --out doc/img
+    python3 doc/plots.py --signoff build/signoff/parlad --layout build/layout/int1.gds --out doc/img --run "CI run of commit 1234567"
     python3 doc/plots.py --table results --signoff build/signoff/parlad --run "CI run of commit 1234567"
 
 Any missing or garbled input exits non-zero with a message that names it.
@@ -578,7 +578,7 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/img")
     parser.add_argument("--only", choices=PLOTS, action="append", help="make only these plots")
     parser.add_argument("--model-spectrum", help="long spectrum of the real-number model for thd.png")
-    parser.add_argument("--run", default="", help="name of the run that made the figures")
+    parser.add_argument("--run", required=True, help="name of the run that made the figures, printed on each plot")
     parser.add_argument("--table", choices=["results", "pending"],
                         help="print the results or the pending rows in reStructuredText and draw nothing")
     args = parser.parse_args(argv)
@@ -590,7 +590,7 @@ def main(argv=None):
             raise InputError("--signoff is required")
         config = Path(args.config) if args.config else ROOT / "signoff" / f"{Path(args.signoff or '').name}.toml"
         if args.table == "results":
-            print(results_table(args.signoff, config, args.run or f"run in {args.signoff}"), end="")
+            print(results_table(args.signoff, config, args.run), end="")
             return 0
         if args.table == "pending":
             print(pending_table(args.signoff, config), end="")

@@ -26,7 +26,14 @@ CROSSINGS = {
     "ff_hot_wcs":  ("ff",    "wcs",     85,  3.0,  1.08),
     "ff_cold_wcs": ("ff",    "wcs",    -40,  3.0,  1.08),
     "ff_cold_bcs": ("ff",    "bcs",    -40,  3.6,  1.32),
+    "sf_cold_wcs": ("sf",    "wcs",    -40,  3.0,  1.08),
+    "sf_hot_wcs":  ("sf",    "wcs",     85,  3.0,  1.08),
+    "fs_cold_wcs": ("fs",    "wcs",    -40,  3.0,  1.08),
+    "fs_hot_wcs":  ("fs",    "wcs",     85,  3.0,  1.08),
 }
+
+# The kit's diodes have no skewed corners, so a skewed crossing takes dio_tt.
+DIODES = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}
 
 
 def header(name, options):
@@ -38,7 +45,7 @@ def header(name, options):
         f".lib {MODELS}/cornerRES.lib res_{passives}",
         f".lib {MODELS}/cornerCAP.lib cap_{passives}",
         f".lib {MODELS}/cornerHBT.lib hbt_{passives}",
-        f".lib {MODELS}/cornerDIO.lib dio_{process}",
+        f".lib {MODELS}/cornerDIO.lib {DIODES[process]}",
         f".include {MODELS}/sg13g2_bondpad.lib",
         f".option seed=1 {options}",
         f".temp {temp}",

@@ -65,13 +65,37 @@ def read_slacks(text):
     return found["max"], found["min"]
 
 
+VIOLATION = re.compile(r"\s*violation type:\s*\S")
+CONTINUATION = re.compile(r"\s*(srcs:|comment:|congestion information:|bbox = \(.*\) on Layer \S)")
+BOX = re.compile(r"\s*bbox = ")
+
+
 def read_violations(report, log):
-    """Violations in a check_drc report; the log must show that it ran."""
+    """Violations in a check_drc report; the log must show that it ran.
+
+    Each violation is its type line and the lines below it (sources,
+    comment, box). Any other line, or a violation without a box, fails, so
+    that a report of another layout never reads as clean.
+    """
     if DONE not in log:
         raise FlowError("the route check did not finish")
     if report is None:
         raise FlowError("the route check wrote no report")
-    return sum(1 for line in report.splitlines() if line.startswith("violation type:"))
+    count, boxed = 0, True
+    for number, line in enumerate(report.splitlines(), 1):
+        if not line.strip():
+            continue
+        if VIOLATION.match(line):
+            if not boxed:
+                raise FlowError(f"violation without a box above line {number}")
+            count, boxed = count + 1, False
+        elif count and CONTINUATION.match(line):
+            boxed = boxed or bool(BOX.match(line))
+        else:
+            raise FlowError(f"unread line {number} of the route report: {line.strip()!r}")
+    if not boxed:
+        raise FlowError("the last violation has no box")
+    return count
 
 
 # ============================================================================

@@ -246,6 +246,60 @@ def split_line(line):
     return body.split(), comment.strip()
 
 
+# ---------------------------------------------------------------- cap_cmim lines
+CAP_MODEL = "cap_cmim"
+CAP_SIDES = ("w", "l")
+PLAIN_NUMBER = re.compile(r"(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|[tgkmunpf])?", re.I)
+
+
+class CapLineError(ValueError):
+    pass
+
+
+def plain_um(name, key, text):
+    """A length given as a plain SPICE number, in um; an expression or unit text raises."""
+    m = PLAIN_NUMBER.fullmatch(text)
+    if not m:
+        raise CapLineError(f"{name}: {key}={text} is not a plain number")
+    # scaled to um in one product, so 89.76u reads as exactly 89.76
+    return float(m.group(1) + (m.group(2) or "")) * (SUFFIX.get((m.group(3) or "").lower(), 1.0) * 1e6)
+
+
+def line_params(name, words, keys):
+    """key -> text of the key=value words; a key outside keys, a bare word or a doubled key raises."""
+    found = {}
+    for word in words:
+        key, equals, value = word.partition("=")
+        key = key.lower()
+        if not equals or key not in keys:
+            raise CapLineError(f"{name}: parameter {word!r} is not read")
+        if key in found:
+            raise CapLineError(f"{name}: {key} is given twice")
+        found[key] = value
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise CapLineError(f"{name}: no {' or '.join(missing)}")
+    return found
+
+
+def cap_line(line):
+    """(name, plus, minus, w, l) of a cap_cmim instance with sides in um, or None for any other line.
+
+    Parameters may come in any order. A cap_cmim line with other parameters
+    (m, mm_ok, ic), a missing or doubled side or an expression raises, so
+    that no unit is dropped or read at the wrong value.
+    """
+    words, _ = split_line(line)
+    if not words or words[0].startswith("*") or CAP_MODEL not in (w.lower() for w in words):
+        return None
+    name = words[0]
+    if len(words) < 4 or words[3].lower() != CAP_MODEL or not name.upper().startswith("X") \
+            or any("=" in w for w in words[:3]):
+        raise CapLineError(f"not a two-pin cap_cmim instance: {line.strip()[:80]!r}")
+    sides = {key: plain_um(name, key, text) for key, text in line_params(name, words[4:], CAP_SIDES).items()}
+    return name, words[1].lower(), words[2].lower(), sides["w"], sides["l"]
+
+
 def read_blocks(names=OWN_BLOCKS, folder=None):
     """Subcircuits of the project's own block files: ports, default params, .param lines and elements."""
     folder = Path(folder) if folder else CIRCUITS

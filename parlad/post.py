@@ -109,12 +109,50 @@ def design_pole_pairs():
     return [p for p in poles if abs(p) > 0.5 and p.imag > 0]
 
 
+def fit_residual(vin, vout, b, a, slow, drift):
+    """Samples of a structured fit's residual, in volts.
+
+    The forced part B/A u is taken off the output, and the rest is fitted with
+    the free modes of A, the slow mode and the drift polynomial as the fit
+    does, so what is left is the fit's own residual.
+    """
+    u = np.asarray(vin, dtype=float)
+    y = np.asarray(vout, dtype=float)
+    count = len(y)
+    forced = ms.recursive_filter(b, a, u)[len(u) - count:]
+    n = np.arange(count)
+    roots = np.roots(a)
+    pairs = [root for root in roots if root.imag > 0]
+    if 2 * len(pairs) != len(roots):
+        raise ms.MeasurementError("the fitted denominator has real poles where pole pairs were fitted")
+    columns = []
+    for pole in pairs:
+        mode = pole ** n
+        columns += [mode.real, mode.imag]
+    if slow is not None:
+        columns.append(slow ** n)
+    columns += [(n / count) ** k for k in range(drift + 1)]
+    free = np.column_stack(columns)
+    left = y - forced
+    solution, *_ = np.linalg.lstsq(free, left, rcond=None)
+    residual = left - free @ solution
+    if not np.all(np.isfinite(residual)):
+        raise ms.MeasurementError("the fit residual is not finite")
+    return residual
+
+
 def response_estimate(vin, vout, guess, taps, drift):
-    b, a, fit_error, _ = ms.structured_fit(vin, vout, guess, taps=taps, drift=drift)
+    b, a, fit_error, slow = ms.structured_fit(vin, vout, guess, taps=taps, drift=drift)
     f0, low, high = ms.band_centre(b, a, RATE)
     gains = ms.evaluate(b, a, [100e3, 200e3, 400e3], RATE)
     db = {f: 20 * math.log10(abs(g)) for f, g in zip([100e3, 200e3, 400e3], gains)}
-    return {"f0": f0, "low": low, "high": high, "db": db, "error": fit_error}
+    residual = fit_residual(vin, vout, b, a, slow, drift)
+
+    # The rebuilt residual must be the fit's own, whose rms the fit returns.
+    rms = math.sqrt(np.mean(residual ** 2)) / max(np.abs(vout).max(), 1e-12)
+    if not math.isclose(rms, fit_error, rel_tol=0.01, abs_tol=1e-12):
+        raise ms.MeasurementError(f"the rebuilt fit residual ({rms:.3g}) is not the fit's ({fit_error:.3g})")
+    return {"f0": f0, "low": low, "high": high, "db": db, "error": fit_error, "residual": residual}
 
 
 def response(folder, vdd, vddd):
@@ -140,6 +178,7 @@ def response(folder, vdd, vddd):
         "att400_db": db[200e3] - db[400e3],
         "power_mw": (vdd * idd + vddd * iddd) * 1e3,
         "fit_residual_pct": 100 * main["error"],
+        "fit_residual_peak_uv": 1e6 * float(np.max(np.abs(main["residual"]))),
         "fit_f0_spread_pct": 100 * abs(check["f0"] / f0 - 1),
         "fit_gain_spread_db": abs(check["db"][200e3] - db[200e3]),
     }

@@ -29,14 +29,31 @@ NEXT_STAGE = 1.0e-12        # load of the filter output
 RATE = 4e6
 F_TOP = 226.5e3             # upper band edge, where the per-period step is largest
 
-INSTANCE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u", re.I)
-TRIM = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+.*\btrimcap\b.*unit_w=([\d.]+)u", re.I)
+TRIM_MODEL = "trimcap"
+TRIM_PINS = 10              # top bot code0..code4 vcm vdd vss
 SWITCH = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(p1e?|p2e?)\s+\S+\s+\S+\s+\S+\s+tgate", re.I)
 PORTS = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.I)
 
 
 def cap_value(w_um, l_um):
     return CAP_AREA * w_um * l_um * 1e12 * 1e-12 + CAP_EDGE * 2 * (w_um + l_um)
+
+
+def trim_line(line):
+    """(name, top, bottom, unit side in um) of a trimcap instance, or None for any other line.
+
+    unit_w must be the only parameter and a plain number, as for cap_cmim lines.
+    """
+    words, _ = net.split_line(line)
+    if not words or words[0].startswith("*") or TRIM_MODEL not in (w.lower() for w in words):
+        return None
+    name = words[0]
+    model = 1 + TRIM_PINS
+    if len(words) <= model or words[model].lower() != TRIM_MODEL or not name.upper().startswith("X") \
+            or any("=" in w for w in words[:model]):
+        raise net.CapLineError(f"not a trimcap instance: {line.strip()[:80]!r}")
+    side = net.plain_um(name, "unit_w", net.line_params(name, words[model + 1:], ("unit_w",))["unit_w"])
+    return name, words[1].lower(), words[2].lower(), side
 
 
 def summing_side(node):
@@ -55,20 +72,21 @@ def read(path):
     for line in net.unflatten(Path(path).read_text()).splitlines():
         if m := PORTS.match(line):
             ports = m.group(2).split()
-        elif m := INSTANCE.match(line):
-            name, a, b = m.group(1).split("_")[0], m.group(2), m.group(3)
+        elif found := net.cap_line(line):
+            name, a, b, w, l = found
+            name = name.split("_")[0]
             if summing_side(a) and not summing_side(b):
                 a, b = b, a
-            value = cap_value(float(m.group(4)), float(m.group(5)))
+            value = cap_value(w, l)
             if name in branch:
                 index = branch[name]
                 caps[index] = caps[index][:3] + (caps[index][3] + value,)
             else:
                 branch[name] = len(caps)
                 caps.append((name, a, b, value))
-        elif m := TRIM.match(line):
-            unit = cap_value(float(m.group(4)), float(m.group(4)))
-            caps.append((m.group(1), m.group(2), m.group(3), (dsg.TRIM_C0 + dsg.TRIM_NOMINAL) * unit))
+        elif found := trim_line(line):
+            name, top, bottom, side = found
+            caps.append((name, top, bottom, (dsg.TRIM_C0 + dsg.TRIM_NOMINAL) * cap_value(side, side)))
         elif m := SWITCH.match(line):
             switches.append((m.group(1), m.group(2), m.group(3), m.group(4).lower()))
     if not caps or not ports:

@@ -3,10 +3,15 @@
 # ============================================================================
 """Command bench: pick the code at 3.3 V and 27 C, hold it at the corner.
 
-Both runs use the corner's process and the same mismatch sample. Prints
-gain_db (trimmed, at the corner), pick_db (untrimmed, at the trim point) and
-the code. The untrimmed gain at the corner is the response bench's passband_db.
+Usage: python3 -m parlad.trim [shifted]
+
+Every run uses the corner's process and the same mismatch sample. The
+untrimmed gain at the corner is the response bench's passband_db. The shifted
+case adds capacitors beside INT1's input branches in its own copy of the cell
+netlist, a stimulus of the bench that raises the untrimmed gain by about
+1.5 dB, and runs the same procedure.
 """
+import concurrent.futures
 import functools
 import math
 import os
@@ -19,25 +24,40 @@ import numpy as np
 from parlad import design as dsg
 from parlad import filterbench
 from parlad import measure as ms
+from parlad import netlist as net
 from parlad import post
 from parlad import spice
 
 LEVELS = ["int1", "int2", "int3", "int4", "int5", "parlad"]
 TONE_AMPLITUDE = 0.1    # V peak a side
-# The band-edge poles (radius 0.975, about 10 us) keep the free response at
-# a quarter of its first size at the end of the record, and a denominator
-# fitted from so short a record is ill conditioned (trim-regression.md). The
-# free modes are taken at the designed poles and fitted together with the
-# tone and a quadratic drift over every sample from START.
+# The band-edge pole pairs sit 17.5 kHz either side of the tone and decay
+# with a time constant of about 10 us, so over a short record their free
+# response can hardly be told from the tone. The reading fits the pairs
+# freely, started from the setting's design poles, together with the tone, a
+# constant and one slow real mode. On a 30 us record at tt the gain read
+# with free pairs up to 14 us was 0.87 dB off, up to 20 us 0.004 dB and up to
+# 22 us 0.0002 dB, so the record runs to 22 us.
 START = 6.0e-6          # summing nodes within about 75 mV of vcmi by then at ss_hot
-STOP = 14.0e-6
-SAMPLES = 32            # phase edges from START to STOP
-DRIFT = 2               # degree of the drift polynomial
+STOP = 22.0e-6
+SAMPLES = 64            # phase edges from START to STOP
 CM_READ = START
 NOMINAL_CODE = 15
 TRIM_VDD, TRIM_VDDD, TRIM_TEMP = 3.3, 1.2, 27.0   # the trim point of the specification
 
+# A fitted pair further than this from where it started means that the record
+# cannot place it, and the reading fails rather than return a wrong gain.
+POLE_SHIFT_LIMIT = 0.05     # relative, frequency of a pair
+RADIUS_SHIFT_LIMIT = 0.01
+SLOW_RADII = np.concatenate([np.linspace(0.80, 0.99, 20), [0.992, 0.994, 0.996, 0.998]])
+SLOW_RADIUS_LIMIT = 0.998
 
+# Stimulus of the shifted case: ten units of the trim array beside each input
+# branch raise the gain by 20 log10((C0 + 15 + 10) / (C0 + 15)), about 1.5 dB.
+SHIFT_UNITS = 10
+SHIFT_PREFIX = "XSHIFT"
+
+
+# ---------------------------------------------------------------- deck
 def summing_error_lines(time):
     """Control lines that print the worst summing-node common mode against vcmi at one instant."""
     lines = [f"let at = mean(time lt {time * 1e6:.3f}u) * length(time)",
@@ -87,16 +107,58 @@ def at_trim_point(header, vdd, vddd):
             and math.isclose(vddd, TRIM_VDDD))
 
 
+# ---------------------------------------------------------------- shifted-case stimulus
+def input_branch_nets(integrator=None):
+    """(left, right) plate nets of INT1's input branches on both halves, as parlad.netlist names them."""
+    integrator = integrator or dsg.design().integrators[0]
+    nets = []
+    for index, branch in enumerate(integrator.branches, 1):
+        if branch.source != "in":
+            continue
+        group = "dir" if branch.kind in ("direct", "damping") else "del"
+        nets += [(f"l{index}{half}", f"r{group}{half}") for half in ("p", "n")]
+    if not nets:
+        raise ms.MeasurementError("INT1 has no input branch")
+    return nets
+
+
+def shift_lines(units=SHIFT_UNITS, trim_unit=None):
+    """Unit cells of the trim array beside each input branch, top plate on the summing side."""
+    side = net.fmt_um(net.side_um(trim_unit or dsg.design().trim_unit))
+    lines = ["* bench stimulus: gain shifted high for the trim procedure"]
+    for left, right in input_branch_nets():
+        lines += [f"{SHIFT_PREFIX}_{left.upper()}_{k:02d} {right} {left} cap_cmim w={side} l={side}"
+                  f"   $ one trim-array unit" for k in range(1, units + 1)]
+    return lines
+
+
+def shifted_netlist(source, target, units=SHIFT_UNITS):
+    """Copy a cell netlist with the stimulus inserted at the end of the int1 subcircuit."""
+    text = Path(source).read_text()
+    found = list(re.finditer(r"(?ims)^\.subckt\s+int1\s.*?(^\.ends\b[^\n]*)", text))
+    if len(found) != 1:
+        raise ms.MeasurementError(f"{source} does not hold exactly one int1 subcircuit")
+    body = found[0].group(0)
+    for left, right in input_branch_nets():
+        for name in (left, right):
+            if not re.search(rf"(?im)\s{name}(\s|$)", body):
+                raise ms.MeasurementError(f"net {name} is not in the int1 subcircuit of {source}")
+    end = found[0].start(1)
+    text = text[:end] + "\n".join(shift_lines(units)) + "\n" + text[end:]
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    Path(target).write_text(text)
+    return Path(target)
+
+
+# ---------------------------------------------------------------- reading
 @functools.lru_cache(maxsize=1)
 def design_poles():
+    """Poles of the narrow setting as designed."""
     return tuple(complex(p) for p in dsg.poles(dsg.design().integrators))
 
 
-def steady_tone(samples, f, rate, poles=(), drift=0):
-    """Complex amplitude (peak) of the steady tone at f, fitted together with
-    the free modes of the given poles and a drift polynomial."""
-    samples = np.asarray(samples, dtype=float)
-    count = len(samples)
+def tone_columns(count, f, rate, poles=(), slow=(), drift=0):
+    """Tone, drift polynomial, free modes of the poles (upper half plane and real) and slow modes."""
     n = np.arange(count)
     angle = 2 * math.pi * f / rate * n
     columns = [np.cos(angle), np.sin(angle)]
@@ -107,65 +169,279 @@ def steady_tone(samples, f, rate, poles=(), drift=0):
         elif pole.imag > 0:
             mode = pole ** n
             columns += [mode.real, mode.imag]
-    if count < 2 * len(columns):
-        raise ms.MeasurementError(f"{count} samples are too few for {len(columns)} unknowns")
-    solution, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
+    columns += [radius ** n for radius in slow]
+    return np.column_stack(columns)
+
+
+def steady_tone(samples, f, rate, poles=(), drift=0):
+    """Complex amplitude (peak) of the steady tone at f, fitted together with
+    the free modes of the given poles and a drift polynomial."""
+    samples = np.asarray(samples, dtype=float)
+    matrix = tone_columns(len(samples), f, rate, poles, drift=drift)
+    if len(samples) < 2 * matrix.shape[1]:
+        raise ms.MeasurementError(f"{len(samples)} samples are too few for {matrix.shape[1]} unknowns")
+    solution, *_ = np.linalg.lstsq(matrix, samples, rcond=None)
     if not np.all(np.isfinite(solution)):
         raise ms.MeasurementError("the tone fit is not finite")
     return complex(solution[0], -solution[1])
 
 
-def tone_gain_db(folder, vdd):
-    """Gain of the steady 200 kHz tone, with the free response at the designed poles."""
+def free_pole_tone(samples, f, rate, poles, slow_radii=SLOW_RADII, iterations=200):
+    """Tone at f with the pole pairs fitted, started from poles.
+
+    The record is modelled as the tone, a constant, one slow real mode and the
+    free modes of every pole: pairs (upper half plane) move, real poles stay
+    where given. Levenberg-Marquardt on the radii and angles of the pairs and
+    the slow radius is started once from each of slow_radii and the lowest
+    residual is kept. Returns the complex amplitude (peak), the fitted pairs,
+    the slow radius and the rms residual.
+    """
+    y = np.asarray(samples, dtype=float)
+    count = len(y)
+    pairs = [complex(p) for p in poles if complex(p).imag > 1e-9]
+    fixed = [complex(p) for p in poles if abs(complex(p).imag) <= 1e-9]
+    if not pairs:
+        raise ms.MeasurementError("no pole pair to start the fit from")
+    unknowns = 4 + 4 * len(pairs) + len(fixed) + 1
+    if count < 2 * unknowns:
+        raise ms.MeasurementError(f"{count} samples are too few for {unknowns} unknowns")
+
+    def unpack(x):
+        return [x[2 * k] * np.exp(1j * x[2 * k + 1]) for k in range(len(pairs))], x[-1]
+
+    def residual(x):
+        moved, radius = unpack(x)
+        matrix = tone_columns(count, f, rate, moved + fixed, [radius])
+        solution, *_ = np.linalg.lstsq(matrix, y, rcond=None)
+        return y - matrix @ solution, solution
+
+    def allowed(x):
+        moved, radius = unpack(x)
+        return all(abs(p) < 1 for p in moved) and 0 < radius <= SLOW_RADIUS_LIMIT
+
+    start = [v for p in pairs for v in (abs(p), np.angle(p))]
+    best = None
+    for slow in slow_radii:
+        x = np.array(start + [slow], dtype=float)
+        error, solution = residual(x)
+        cost = float(error @ error)
+        damping = 1e-3
+        for _ in range(iterations):
+            jacobian = np.empty((count, len(x)))
+            for k in range(len(x)):
+                step = np.zeros(len(x))
+                step[k] = 1e-7
+                jacobian[:, k] = (residual(x + step)[0] - error) / 1e-7
+            gradient = jacobian.T @ error
+            normal = jacobian.T @ jacobian
+            moved = False
+            while damping < 1e10:
+                step = np.linalg.lstsq(normal + damping * np.diag(np.diag(normal) + 1e-30), -gradient,
+                                       rcond=None)[0]
+                trial = x + step
+                if allowed(trial):
+                    trial_error, trial_solution = residual(trial)
+                    trial_cost = float(trial_error @ trial_error)
+                    if trial_cost < cost:
+                        x, error, solution, cost = trial, trial_error, trial_solution, trial_cost
+                        damping = max(damping / 10, 1e-12)
+                        moved = True
+                        break
+                damping *= 10
+            if not moved or np.max(np.abs(step)) < 1e-12:
+                break
+        if best is None or cost < best[0]:
+            best = (cost, x, solution)
+    cost, x, solution = best
+    if not np.all(np.isfinite(solution)):
+        raise ms.MeasurementError("the tone fit is not finite")
+    fitted, radius = unpack(x)
+    return complex(solution[0], -solution[1]), fitted, radius, math.sqrt(cost / count)
+
+
+def check_pairs(fitted, started):
+    """Fail when a fitted pair lies further from its start than the record can place it."""
+    for pole, start in zip(fitted, started):
+        shift = abs(np.angle(pole) / np.angle(start) - 1)
+        if shift > POLE_SHIFT_LIMIT or abs(abs(pole) - abs(start)) > RADIUS_SHIFT_LIMIT:
+            raise ms.MeasurementError(
+                f"a pole pair was fitted at radius {abs(pole):.4f}, {np.angle(pole) * post.RATE / 2e3 / math.pi:.1f} kHz, "
+                f"too far from {abs(start):.4f}, {np.angle(start) * post.RATE / 2e3 / math.pi:.1f} kHz")
+
+
+def tone_reading(folder, vdd, poles=None):
+    """Gain in dB of the steady 200 kHz tone, with the fitted pole pairs and slow radius."""
+    poles = design_poles() if poles is None else tuple(complex(p) for p in poles)
     time, data = ms.read_columns(Path(folder) / "tone.txt", 3)
     post.check_supply(time, data[2], vdd, START)
     edges = post.phase_edges(time, data[2], vdd / 2, START, SAMPLES)
     instants = edges - post.SAMPLE_LEAD
     vin = ms.sample(time, data[0], instants)
     vout = ms.sample(time, data[1], instants)
-    out = steady_tone(vout, 200e3, post.RATE, design_poles(), DRIFT)
+    out, fitted, slow, _ = free_pole_tone(vout, 200e3, post.RATE, poles)
+    check_pairs(fitted, [p for p in poles if p.imag > 1e-9])
     tone_in = steady_tone(vin, 200e3, post.RATE)
-    if abs(tone_in) == 0:
-        raise ms.MeasurementError("no input tone")
-    return 20 * math.log10(abs(out / tone_in))
+    if abs(tone_in) == 0 or abs(out) == 0:
+        raise ms.MeasurementError("no tone")
+    return 20 * math.log10(abs(out / tone_in)), fitted, slow
 
 
+def tone_gain_db(folder, vdd, poles=None):
+    """Gain of the steady 200 kHz tone; poles are the setting's design poles (narrow by default)."""
+    return tone_reading(folder, vdd, poles)[0]
+
+
+# ---------------------------------------------------------------- pick
+def effective_c0():
+    """C0 in units of the trim LSB, with the drawn input branch's wiring beside it."""
+    return dsg.TRIM_C0 + dsg.INPUT_WIRING / dsg.design().trim_unit
+
+
+def pick(gain_db, code=NOMINAL_CODE, c0=None):
+    """Code for 0 dB from a gain measured with the given code."""
+    return ms.pick_code(gain_db, nominal=code, c0=effective_c0() if c0 is None else c0, bits=dsg.TRIM_BITS)
+
+
+# Below this many codes between the two readings their ratio places C0 too
+# loosely, and the drawn C0 is used.
+REPICK_MIN_STEP = 3
+
+
+def repick(pick_db, first, verify_db):
+    """Code for 0 dB from the gains read at the nominal code and at the first pick.
+
+    The two readings give the C0 that the input branch really has, so a gain
+    error from capacitance beside it is corrected in full.
+    """
+    c0 = None
+    if abs(first - NOMINAL_CODE) >= REPICK_MIN_STEP:
+        ratio = 10 ** ((pick_db - verify_db) / 20)
+        c0 = (NOMINAL_CODE - ratio * first) / (ratio - 1) if ratio != 1 else math.inf
+        if not (math.isfinite(c0) and 0 < c0 < 4 * effective_c0()):
+            raise ms.MeasurementError(f"{pick_db:.3f} dB at code {NOMINAL_CODE} and {verify_db:.3f} dB at code "
+                                      f"{first} do not follow the trim array")
+    return pick(verify_db, first, c0)
+
+
+# ---------------------------------------------------------------- runs
 def run(folder, name, make_deck):
+    """One transient with step-control retries: (folder, CPU seconds, retries)."""
     try:
         return filterbench.run_with_retries(Path(folder) / name, make_deck, "tone.txt")
     except spice.SimulationError as error:
         raise ms.MeasurementError(str(error))
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+def side_by_side(folder, jobs):
+    """Run the (name, make_deck) jobs at once, one ngspice process each; results in order."""
+    if len(jobs) == 1:
+        return [run(folder, *jobs[0])]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(run, folder, *job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def cm_start(path):
     try:
-        pick_dir, pick_cpu, _ = run(folder, "pick", lambda step: filter_deck(
-            "Parlad trim point: 3.3 V, 27 C, code 15", header, netlist, TRIM_VDD, TRIM_VDDD,
-            NOMINAL_CODE, STOP, temp=TRIM_TEMP, attempt=step))
-        pick_db = tone_gain_db(pick_dir, 3.3)
-        starts = {"pick": spice.figure((pick_dir / "run.log").read_text(), "cm_in_start_mv")}
-        code = ms.pick_code(pick_db)
-        if code == NOMINAL_CODE and at_trim_point(header, vdd, vddd):
-            # The corner is the trim point and the code did not move, so the
-            # hold run would repeat the pick run: its gain is the trimmed gain.
-            gain_db, hold_cpu = pick_db, 0.0
+        return spice.figure((Path(path) / "run.log").read_text(), "cm_in_start_mv")
+    except spice.SimulationError as error:
+        raise ms.MeasurementError(str(error))
+
+
+def procedure(folder, header, netlist, vdd, vddd):
+    """Pick at the trim point, verify the picked code there, and hold it at the corner.
+
+    The first pick assumes that the gain follows C0 + code with the drawn C0.
+    A gain error from capacitance beside the input branch is then corrected
+    only in part (about 84% of a 1.5 dB error), so the gain is read again at
+    the trim point with the picked code and the code is picked once more from
+    both readings. Away
+    from the trim point each trim-point run goes side by side with a hold run
+    at the corner at the same code, which serves when that code is kept.
+    """
+    trim_point = at_trim_point(header, vdd, vddd)
+
+    def at_point(code):
+        return lambda step: filter_deck(f"Parlad trim point: 3.3 V, 27 C, code {code}", header, netlist,
+                                        TRIM_VDD, TRIM_VDDD, code, STOP, temp=TRIM_TEMP, attempt=step)
+
+    def at_corner(code):
+        return lambda step: filter_deck(f"Parlad trimmed at the corner: code {code}", header, netlist,
+                                        vdd, vddd, code, STOP, attempt=step)
+
+    # A run at the trim point is also the hold run there.
+    held = {}
+
+    def measure(name, code):
+        if trim_point:
+            result, = side_by_side(folder, [(name, at_point(code))])
+            held[code] = result
         else:
-            hold_dir, hold_cpu, _ = run(folder, "hold", lambda step: filter_deck(
-                f"Parlad trimmed at the corner: code {code}", header, netlist, vdd, vddd, code, STOP,
-                attempt=step))
-            gain_db = tone_gain_db(hold_dir, vdd)
-            starts["hold"] = spice.figure((hold_dir / "run.log").read_text(), "cm_in_start_mv")
-        _, cm_start = ms.worst(starts, lowest=False)
-    except (ms.MeasurementError, spice.SimulationError) as error:
+            result, held[code] = side_by_side(folder, [(name, at_point(code)),
+                                                       (f"hold_{code}", at_corner(code))])
+        return result, tone_gain_db(result[0], TRIM_VDD)
+
+    pick_run, pick_db = measure("pick", NOMINAL_CODE)
+    first = pick(pick_db)
+    verify_run, verify_db, code = None, pick_db, first
+    if first != NOMINAL_CODE:
+        verify_run, verify_db = measure("verify", first)
+        code = repick(pick_db, first, verify_db)
+    if code not in held:
+        held[code], = side_by_side(folder, [(f"hold_{code}", at_corner(code))])
+    hold_run = held[code]
+    gain_db = tone_gain_db(hold_run[0], vdd)
+
+    # The hold run at the trim point is one of the runs above.
+    unique = {id(result): result for result in [pick_run, verify_run, *held.values()] if result is not None}
+    separate_verify = verify_run is not None and verify_run is not hold_run
+    separate_hold = hold_run is not pick_run
+    starts = {"pick": cm_start(pick_run[0]), "hold": cm_start(hold_run[0])}
+    _, worst_start = ms.worst(starts, lowest=False)
+    return {"pick_db": pick_db, "first_code": first, "verify_db": verify_db, "code": code, "gain_db": gain_db,
+            "cpu_s": sum(result[1] for result in unique.values()),
+            "pick_cpu_s": pick_run[1], "verify_cpu_s": verify_run[1] if separate_verify else 0.0,
+            "hold_cpu_s": hold_run[1] if separate_hold else 0.0,
+            "pick_retries": pick_run[2], "verify_retries": verify_run[2] if separate_verify else 0,
+            "hold_retries": hold_run[2] if separate_hold else 0,
+            "runs": len(unique), "hold_run": 1 if separate_hold else 0, "cm_in_start_mv": worst_start}
+
+
+def trim_figures(folder, header, netlist, vdd, vddd):
+    return procedure(folder, header, netlist, vdd, vddd)
+
+
+def shifted_figures(folder, header, netlist, vdd, vddd):
+    """The procedure on a copy of the cells with the stimulus beside INT1's input branches."""
+    copy = shifted_netlist(netlist, Path(folder) / "cells_shifted.spice")
+    figures = procedure(folder, header, str(copy), vdd, vddd)
+    out = {f"shift_{name}": figures[name] for name in ("pick_db", "first_code", "verify_db", "code", "gain_db")}
+    out["shift_code_drop"] = NOMINAL_CODE - figures["code"]
+    out.update({name: figures[name] for name in ("cpu_s", "pick_cpu_s", "verify_cpu_s", "hold_cpu_s",
+                                                 "pick_retries", "verify_retries", "hold_retries", "runs")})
+    return out
+
+
+CASES = {"trim": trim_figures, "shifted": shifted_figures}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    case = argv[0] if argv else "trim"
+    if len(argv) > 1 or case not in CASES:
+        print("usage: python3 -m parlad.trim [shifted]", file=sys.stderr)
+        return 2
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+        figures = CASES[case](folder, header, netlist, vdd, vddd)
+    except (KeyError, ValueError, ms.MeasurementError, spice.SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    spice.print_figures({"pick_db": pick_db, "code": code, "gain_db": gain_db, "cpu_s": pick_cpu + hold_cpu,
-                         "hold_run": 0 if hold_cpu == 0.0 else 1, "cm_in_start_mv": cm_start})
+    spice.print_figures(figures)
     return 0
 
 

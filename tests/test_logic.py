@@ -97,3 +97,27 @@ def test_violations_check_did_not_run():
         flow.read_violations(report, "[ERROR ODB-0001] no such file")
     with pytest.raises(flow.FlowError):
         flow.read_violations(None, flow.DONE)
+
+
+def test_violations_indented_report():
+    report = (CASES / "flow_route_drc_indented.rpt").read_text()
+    assert flow.read_violations(report, flow.DONE) == 3
+
+
+def test_violations_garbled_report():
+    report = (CASES / "flow_route_drc_garbled.rpt").read_text()
+    with pytest.raises(flow.FlowError):
+        flow.read_violations(report, flow.DONE)
+
+
+@pytest.mark.parametrize("text", [
+    "violation type: Short\n\tsrcs: net:a net:b\n",
+    "violation type: Short\n\tsrcs: net:a net:b\nviolation type: Short\n"
+    "\tbbox = (1.0, 1.0) - (1.2, 1.2) on Layer Metal2\n",
+    "\tbbox = (1.0, 1.0) - (1.2, 1.2) on Layer Metal2\n",
+    "violation type:\n\tbbox = (1.0, 1.0) - (1.2, 1.2) on Layer Metal2\n",
+    "Violations: 4\n",
+])
+def test_violations_broken_entries(text):
+    with pytest.raises(flow.FlowError):
+        flow.read_violations(text, flow.DONE)

@@ -32,9 +32,18 @@ def test_missing_response_record_fails(tmp_path):
 def test_missing_response_record_exits_non_zero(tmp_path, capsys):
     response_run(tmp_path)
     argv = ["--signoff", str(tmp_path / "parlad"), "--config", str(ROOT / "signoff" / "parlad.toml"),
-            "--only", "response", "--out", str(tmp_path / "img")]
+            "--only", "response", "--out", str(tmp_path / "img"), "--run", "CI run of commit 1234567"]
     assert plots.main(argv) == 1
     assert "response.txt" in capsys.readouterr().err
+
+
+def test_plots_without_run_name_fail(tmp_path):
+    response_run(tmp_path)
+    argv = ["--signoff", str(tmp_path / "parlad"), "--config", str(ROOT / "signoff" / "parlad.toml"),
+            "--only", "response", "--out", str(tmp_path / "img")]
+    with pytest.raises(SystemExit) as stop:
+        plots.main(argv)
+    assert stop.value.code != 0
 
 
 def test_values_read(tmp_path):
@@ -62,6 +71,7 @@ def test_garbled_values_exit_non_zero(tmp_path, capsys):
     spec = tmp_path / "parlad" / "spec"
     spec.mkdir(parents=True)
     (spec / "values.csv").write_text(VALUES.replace("200.157", "nan?"))
-    argv = ["--table", "results", "--signoff", str(tmp_path / "parlad"), "--config", str(ROOT / "signoff" / "parlad.toml")]
+    argv = ["--table", "results", "--signoff", str(tmp_path / "parlad"), "--config", str(ROOT / "signoff" / "parlad.toml"),
+            "--run", "CI run of commit 1234567"]
     assert plots.main(argv) == 1
     assert "values.csv:3" in capsys.readouterr().err

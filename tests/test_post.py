@@ -146,6 +146,67 @@ def test_response_sees_half_gain(tmp_path):
     assert figures["passband_db"] == pytest.approx(dsg.design().rounded["gain_db"] - 6.02, abs=0.03)
 
 
+def spiked_residual_peak(tmp_path, spike, index=46):
+    """fit_residual_peak_uv of a clean record with one output sample of the fitted record raised by spike."""
+    time, vin, vout = filter_record(RESPONSE_STOP, post.RESPONSE_TONES, slow=0.02, noise=0.3e-6)
+    # sample n is read 0.5 ns before the n-th fall of p1e after RESPONSE_START
+    held_from = math.floor((post.RESPONSE_START + 119.5e-9) * RATE + index) / RATE + 110e-9
+    step = (time >= held_from) & (time < held_from + 1 / RATE)
+    write_wave(tmp_path / "response.txt", [time, vin, vout + spike * step, phase_clock(time),
+                                           -np.ones_like(time) * 1e-3, np.zeros_like(time)])
+    return post.response(tmp_path, 3.3, 1.2)["fit_residual_peak_uv"]
+
+
+def test_fit_residual_peak_of_a_clean_record(tmp_path):
+    # 0.3 uV of white noise leaves about twice that as the largest sample
+    assert spiked_residual_peak(tmp_path, 0.0) < 1.5
+
+
+@pytest.mark.parametrize("spike", [36e-6, -36e-6])
+def test_fit_residual_peak_shows_a_spike(tmp_path, spike):
+    # the fit takes up about a quarter of a lone sample in mid-record
+    assert 25 < spiked_residual_peak(tmp_path, spike) < 36
+
+
+@pytest.mark.parametrize("index", [20, 46])
+def test_fit_residual_peak_doubles_with_the_spike(tmp_path, index):
+    single = spiked_residual_peak(tmp_path, 36e-6, index)
+    assert spiked_residual_peak(tmp_path, 72e-6, index) / single == pytest.approx(2.0, rel=0.05)
+    assert spiked_residual_peak(tmp_path, 18e-6, index) / single == pytest.approx(0.5, rel=0.05)
+
+
+def known_record(spike):
+    """Forced part, one free mode of each pair, a slow mode and a constant, with one spike at sample 40."""
+    pairs = post.design_pole_pairs()
+    a = ms.pole_polynomial(pairs)
+    b = np.array([0.0, 0.02, -0.01, 0.0, 0.01, -0.02, 0.0])
+    u = np.sin(0.3 * np.arange(80)) + 0.5 * np.cos(1.1 * np.arange(80))
+    n = np.arange(72)
+    free = 1e-3 * (pairs[0] ** n).real + 2e-3 * (pairs[1] ** n).imag + 5e-3 * 0.98 ** n + 0.01
+    y = ms.recursive_filter(b, a, u)[8:] + free + np.where(n == 40, spike, 0.0)
+    return u, y, b, a
+
+
+def test_fit_residual_of_a_known_record():
+    u, y, b, a = known_record(0.0)
+    assert np.abs(post.fit_residual(u, y, b, a, 0.98, 0)).max() < 1e-9
+    # a numerator off by 1% leaves the forced part in the residual
+    assert np.abs(post.fit_residual(u, y, 1.01 * b, a, 0.98, 0)).max() > 1e-4
+
+    # the free columns take up a few percent of a lone spike
+    u, y, b, a = known_record(36e-6)
+    residual = post.fit_residual(u, y, b, a, 0.98, 0)
+    assert np.argmax(np.abs(residual)) == 40
+    assert 32 < residual[40] * 1e6 < 36
+    assert post.fit_residual(*known_record(72e-6), 0.98, 0)[40] == pytest.approx(2 * residual[40], rel=1e-6)
+
+
+def test_fit_residual_with_a_real_pole_fails():
+    a = np.poly([0.9, 0.5, 0.8 * np.exp(0.3j), 0.8 * np.exp(-0.3j)]).real
+    with pytest.raises(ms.MeasurementError):
+        post.fit_residual(np.ones(80), np.ones(72), [1.0], a, 0.98, 0)
+
+
 def test_response_garbled_file_fails(tmp_path):
     (tmp_path / "response.txt").write_text("0 1 0 2 0 3 0 4 0 5\nnot numbers\n")
     with pytest.raises(ms.MeasurementError):

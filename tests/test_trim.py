@@ -27,7 +27,9 @@ def test_header_without_temperature_fails():
 
 # ---------------------------------------------------------------- gain from a tone record
 import copy
+import functools
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -97,8 +99,6 @@ def moved_filter():
     return integrators
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the reading takes the designed poles, so a centre "
-                                       "1% low with moved radii reads about 0.2 dB off (trim-regression.md)")
 def test_tone_gain_of_moved_filter(tmp_path):
     integrators = moved_filter()
     write_tone(tmp_path, integrators)
@@ -114,12 +114,27 @@ def test_tone_gain_with_slow_extra_mode(tmp_path, radius, amplitude):
     assert trim.tone_gain_db(tmp_path, 3.3) == pytest.approx(exact_db(integrators), abs=0.02)
 
 
+@pytest.mark.xfail(strict=True, raises=ms.MeasurementError,
+                   reason="listed miss: the record ends at 14 us, and the reading with free pole pairs needs "
+                          "the record to 22 us (trim-free-poles.md)")
 def test_tone_gain_of_transistor_record(tmp_path):
     # The first 14 us of a 30 us run of the trim deck at tt_sample_3 and code
     # 15, kept only around the sampling instants. Free poles fitted over the
     # whole 30 us read +0.240 dB there.
     shutil.copy(Path(__file__).parent / "cases" / "trim_tt_sample_3_tone.txt", tmp_path / "tone.txt")
     assert trim.tone_gain_db(tmp_path, 3.3) == pytest.approx(0.240, abs=0.02)
+
+
+@pytest.mark.parametrize("name,gain_db", [
+    ("trim_tt_tone.txt", 0.0090),            # code 15
+    ("trim_tt_shifted_tone.txt", 1.4517),    # code 15, ten units beside each input branch
+])
+def test_tone_gain_of_long_transistor_record(tmp_path, name, gain_db):
+    # The first 22.4 us of 30 us runs of the trim deck at tt, kept only around
+    # the sampling instants. The same fit over the whole 30 us reads gain_db,
+    # and the designed poles over 6 to 14 us read within 0.002 dB of it.
+    shutil.copy(Path(__file__).parent / "cases" / name, tmp_path / "tone.txt")
+    assert trim.tone_gain_db(tmp_path, 3.3) == pytest.approx(gain_db, abs=0.005)
 
 
 @pytest.mark.parametrize("scale,shift", [(2.0, 6.0206), (0.5, -6.0206), (-1.0, 0.0)])
@@ -152,3 +167,314 @@ def test_tone_gain_bad_file_fails(tmp_path, name):
         shutil.copy(Path(__file__).parent / "cases" / name, tmp_path / "tone.txt")
     with pytest.raises(ms.MeasurementError):
         trim.tone_gain_db(tmp_path, 3.3)
+
+
+# ---------------------------------------------------------------- centre moved inside the f0 row
+def wired_filter(code=dsg.TRIM_NOMINAL, gain=1.0, feedback=1.0, extra_units=0.0):
+    """The design at a code with the drawn wiring beside the input branches; gain
+    scales both input branches, feedback scales every integrating capacitor."""
+    design = dsg.design()
+    integrators = copy.deepcopy(design.integrators)
+    for integ in integrators:
+        integ.feedback *= feedback
+        for branch in integ.branches:
+            if branch.source == "in":
+                units = dsg.TRIM_C0 + code + extra_units
+                branch.value = gain * (units * design.trim_unit + dsg.INPUT_WIRING)
+    return integrators
+
+
+@functools.lru_cache(maxsize=None)
+def centre_feedback(shift):
+    """Feedback scale that moves the centre of the wired design by shift."""
+    target = (1 + shift) * dsg.figures(wired_filter())["f0_hz"]
+    feedback = 1 / (1 + shift)
+    for _ in range(6):
+        feedback *= dsg.figures(wired_filter(feedback=feedback))["f0_hz"] / target
+    return feedback
+
+
+def right_code(**settings):
+    """Code whose exact gain lies nearest 0 dB."""
+    return int(np.argmin([abs(exact_db(wired_filter(code=code, **settings))) for code in range(2 ** dsg.TRIM_BITS)]))
+
+
+@pytest.mark.parametrize("shift", [-0.02, 0.02])
+@pytest.mark.parametrize("offset_db", [0.0, 1.0, -1.2])
+def test_tone_gain_with_centre_moved(tmp_path, shift, offset_db):
+    # Designed poles read these records about 0.2 dB off (0.1 dB for each 1%).
+    feedback = centre_feedback(shift)
+    gain = 10 ** (offset_db / 20)
+    integrators = wired_filter(gain=gain, feedback=feedback)
+    assert dsg.figures(integrators)["f0_hz"] == pytest.approx((1 + shift) * dsg.figures(wired_filter())["f0_hz"],
+                                                              rel=5e-4)
+    write_tone(tmp_path, integrators)
+    reading = trim.tone_gain_db(tmp_path, 3.3)
+    assert reading == pytest.approx(exact_db(integrators), abs=0.02)
+    assert trim.pick(reading) == right_code(gain=gain, feedback=feedback)
+
+
+@pytest.mark.parametrize("shift", [-0.02, 0.02])
+def test_tone_gain_with_centre_moved_and_noise(tmp_path, shift):
+    # 2 uV rms of seeded noise, twenty times the residual of a transistor
+    # record, and a slow mode as from common-mode settling
+    feedback = centre_feedback(shift)
+    noise = np.random.default_rng(7).normal(0.0, 2e-6, 200)
+    integrators = wired_filter(gain=10 ** (0.7 / 20), feedback=feedback)
+    write_tone(tmp_path, integrators, extra=lambda n: noise[n] + 3e-3 * 0.93 ** n)
+    reading = trim.tone_gain_db(tmp_path, 3.3)
+    assert reading == pytest.approx(exact_db(integrators), abs=0.02)
+    assert trim.pick(reading) == right_code(gain=10 ** (0.7 / 20), feedback=feedback)
+
+
+def wide_filter(gain=1.3):
+    """Ideal filter of the second bandwidth setting, 100 kHz wide, 0 dB at the centre times gain."""
+    integrators, _ = dsg.equalise(dsg.equations(dsg.ladder(bandwidth=2 * dsg.BANDWIDTH), compensate_load=False))
+    for branch in integrators[0].branches:
+        if branch.source == "in":
+            branch.value *= gain
+    return integrators
+
+
+def test_wide_setting_poles():
+    radii = sorted(abs(p) for p in dsg.poles(wide_filter()))
+    assert radii == pytest.approx([0.030, 0.936, 0.936, 0.954, 0.954], abs=2e-3)
+
+
+def test_tone_gain_of_wide_setting(tmp_path):
+    integrators = wide_filter()
+    write_tone(tmp_path, integrators)
+    reading = trim.tone_gain_db(tmp_path, 3.3, dsg.poles(integrators))
+    assert reading == pytest.approx(exact_db(integrators), abs=0.02)
+    assert reading == pytest.approx(20 * math.log10(1.3), abs=0.05)
+
+
+def test_wide_record_read_at_narrow_poles_fails(tmp_path):
+    # The wide pairs lie 16 kHz and 22 kHz from the narrow ones, beyond what
+    # the reading may move a pair.
+    write_tone(tmp_path, wide_filter())
+    with pytest.raises(ms.MeasurementError):
+        trim.tone_gain_db(tmp_path, 3.3)
+
+
+def test_pairs_far_from_their_start_fail():
+    start = [0.975 * np.exp(2j * math.pi * 182.6e3 / RATE)]
+    trim.check_pairs([0.975 * np.exp(2j * math.pi * 186e3 / RATE)], start)
+    for moved in (0.975 * np.exp(2j * math.pi * 193e3 / RATE), 0.96 * np.exp(2j * math.pi * 182.6e3 / RATE)):
+        with pytest.raises(ms.MeasurementError):
+            trim.check_pairs([moved], start)
+
+
+# ---------------------------------------------------------------- pick with the input wiring
+def test_effective_c0_holds_the_wiring():
+    # 10.3 fF of wiring beside a 7.00 fF LSB
+    assert dsg.design().trim_unit == pytest.approx(7.00e-15, abs=0.01e-15)
+    assert trim.effective_c0() == pytest.approx(38 + 10.3 / 7.00, abs=0.01)
+
+
+def test_pick_with_wiring():
+    assert trim.pick(1.912) == 4
+    assert ms.pick_code(1.912) == 5         # C0 of 38 alone is one code off
+    assert trim.pick(-1.912) == 28          # the other sign moves the other way
+    assert trim.pick(0.0) == trim.NOMINAL_CODE
+
+
+def test_pick_catches_doubled_c0():
+    assert ms.pick_code(1.912, c0=2 * trim.effective_c0()) != trim.pick(1.912)
+
+
+def test_pick_on_wired_filter():
+    # Input branches 1.912 dB high at code 15, wiring drawn beside them
+    gain = 10 ** ((1.912 - exact_db(wired_filter())) / 20)
+    assert exact_db(wired_filter(gain=gain)) == pytest.approx(1.912, abs=1e-6)
+    assert trim.pick(1.912) == right_code(gain=gain) == 4
+    assert abs(exact_db(wired_filter(code=4, gain=gain))) < 0.06
+
+
+def test_pick_from_another_code():
+    # A gain read with code 7 is picked about code 7, not code 15.
+    gain = 10 ** ((0.32 - exact_db(wired_filter(code=7))) / 20)
+    assert exact_db(wired_filter(code=7, gain=gain)) == pytest.approx(0.32, abs=1e-6)
+    assert trim.pick(0.32, 7) == right_code(gain=gain) == 5
+    assert trim.pick(0.32) == 13
+
+
+# ---------------------------------------------------------------- shifted case
+def test_shift_lines_beside_each_input_branch():
+    lines = trim.shift_lines()
+    cells = [line.split("$")[0].split() for line in lines if not line.startswith("*")]
+    assert len(cells) == 4 * trim.SHIFT_UNITS
+    pairs = {(cell[1], cell[2]) for cell in cells}
+    assert pairs == {("rdirp", "l2p"), ("rdirn", "l2n"), ("rdelp", "l3p"), ("rdeln", "l3n")}
+    for cell in cells:
+        assert cell[3:] == ["cap_cmim", "w=2.11u", "l=2.11u"]
+    assert len({cell[0] for cell in cells}) == len(cells)
+
+
+def test_shift_raises_the_gain_by_about_1p5_db():
+    rise = exact_db(wired_filter(extra_units=trim.SHIFT_UNITS)) - exact_db(wired_filter())
+    assert rise == pytest.approx(20 * math.log10((trim.effective_c0() + 25) / (trim.effective_c0() + 15)), abs=1e-3)
+    assert 1.3 < rise < 1.6
+
+
+def test_shifted_filter_is_trimmed_back():
+    # The first pick from code 15 leaves about 0.28 dB, the second, from both
+    # readings, the right code.
+    units = trim.SHIFT_UNITS
+    pick_db = exact_db(wired_filter(extra_units=units))
+    first = trim.pick(pick_db)
+    verify_db = exact_db(wired_filter(code=first, extra_units=units))
+    assert first <= trim.NOMINAL_CODE - 3 and verify_db > 0.2
+    code = trim.repick(pick_db, first, verify_db)
+    assert code == right_code(extra_units=units) == 5
+    assert abs(exact_db(wired_filter(code=code, extra_units=units))) < 0.06
+
+
+@pytest.mark.parametrize("offset_db", [1.9, -1.9])
+def test_repick_of_a_multiplicative_error_keeps_the_code(offset_db):
+    gain = 10 ** (offset_db / 20)
+    pick_db = exact_db(wired_filter(gain=gain))
+    first = trim.pick(pick_db)
+    verify_db = exact_db(wired_filter(code=first, gain=gain))
+    assert abs(first - trim.NOMINAL_CODE) >= 8
+    assert trim.repick(pick_db, first, verify_db) == first == right_code(gain=gain)
+
+
+def test_repick_near_the_nominal_code_uses_the_drawn_c0():
+    assert trim.repick(0.30, 14, 0.12) == trim.pick(0.12, 14)
+
+
+@pytest.mark.parametrize("pick_db,verify_db", [(1.4, 1.4), (1.4, 2.8), (-1.4, 0.3)])
+def test_repick_of_readings_that_ignore_the_code_fails(pick_db, verify_db):
+    with pytest.raises(ms.MeasurementError):
+        trim.repick(pick_db, 7, verify_db)
+
+
+CELLS = """* cells
+.subckt int1 inp inn p1 vdd vss
+XT2P_XC0_01 rdirp l2p cap_cmim w=2.11u l=2.11u
+XT2N_XC0_01 rdirn l2n cap_cmim w=2.11u l=2.11u
+XT3P_XC0_01 rdelp l3p cap_cmim w=2.11u l=2.11u
+XT3N_XC0_01 rdeln l3n cap_cmim w=2.11u l=2.11u
+.ends int1
+.subckt ota inp inn outp outn vdd vss
+.ends ota
+"""
+
+
+def test_shifted_netlist_adds_cells_inside_int1(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    out = trim.shifted_netlist(tmp_path / "cells.spice", tmp_path / "run" / "shifted.spice").read_text()
+    body = out[out.index(".subckt int1"):out.index(".ends int1")]
+    assert body.count(trim.SHIFT_PREFIX) == 4 * trim.SHIFT_UNITS
+    assert out.count(trim.SHIFT_PREFIX) == 4 * trim.SHIFT_UNITS
+    assert out.replace("\n".join(trim.shift_lines()) + "\n", "") == CELLS
+    assert (tmp_path / "cells.spice").read_text() == CELLS
+
+
+@pytest.mark.parametrize("text", [
+    CELLS.replace(".subckt int1", ".subckt int9").replace(".ends int1", ".ends int9"),   # no int1
+    CELLS.replace("rdelp l3p", "rdelp l7p"),                                              # a branch net missing
+    CELLS + CELLS,                                                                         # two int1
+])
+def test_shifted_netlist_without_its_branches_fails(tmp_path, text):
+    (tmp_path / "cells.spice").write_text(text)
+    with pytest.raises(ms.MeasurementError):
+        trim.shifted_netlist(tmp_path / "cells.spice", tmp_path / "shifted.spice")
+
+
+# ---------------------------------------------------------------- runs of the procedure
+class FakeBench:
+    """Stands in for the transient runs: a gain at the trim point and at the corner for each code."""
+
+    def __init__(self, monkeypatch, point_db, corner_db):
+        self.calls, self.rounds = [], []
+        self.point_db, self.corner_db = point_db, corner_db
+        monkeypatch.setattr(trim, "run", self.run)
+        monkeypatch.setattr(trim, "side_by_side", self.side_by_side)
+        monkeypatch.setattr(trim, "tone_gain_db", self.gain)
+        monkeypatch.setattr(trim, "cm_start", lambda path: 10.0)
+
+    def run(self, folder, name, make_deck):
+        deck = make_deck(("5n", ""))
+        code = int(re.search(r"code=(\d+)", deck).group(1))
+        self.calls.append(name)
+        at_point = deck.startswith("Parlad trim point")
+        return (("point" if at_point else "corner", code), 100.0 + len(self.calls), len(self.calls) % 2)
+
+    def side_by_side(self, folder, jobs):
+        self.rounds.append([name for name, _ in jobs])
+        return [self.run(folder, name, deck) for name, deck in jobs]
+
+    def gain(self, path, vdd):
+        where, code = path
+        table = self.point_db if where == "point" else self.corner_db
+        return table(code)
+
+
+def step_db(offset, extra=0.0):
+    """Gain of a filter offset dB high at code 15 whose input carries extra units."""
+    c0 = trim.effective_c0() + extra
+    return lambda code: offset + 20 * math.log10((c0 + code) / (c0 + 15))
+
+
+HEADER_TT = ".lib x mos_tt\n.temp 27\n"
+HEADER_COLD = ".lib x mos_ss\n.temp -40\n"
+
+
+def test_trim_point_keeping_the_code_runs_once(tmp_path, monkeypatch):
+    bench = FakeBench(monkeypatch, step_db(0.01), step_db(0.01))
+    figures = trim.procedure(tmp_path, HEADER_TT, "cells.spice", 3.3, 1.2)
+    assert bench.rounds == [["pick"]]
+    assert figures["code"] == 15 and figures["gain_db"] == pytest.approx(0.01)
+    assert figures["hold_run"] == 0 and figures["runs"] == 1 and figures["cpu_s"] == figures["pick_cpu_s"]
+
+
+def test_corner_runs_pick_and_hold_side_by_side(tmp_path, monkeypatch):
+    bench = FakeBench(monkeypatch, step_db(0.01), step_db(-0.2))
+    figures = trim.procedure(tmp_path, HEADER_COLD, "cells.spice", 3.0, 1.2)
+    assert bench.rounds == [["pick", "hold_15"]]
+    assert figures["code"] == 15 and figures["gain_db"] == pytest.approx(-0.2)
+    assert figures["cpu_s"] == pytest.approx(figures["pick_cpu_s"] + figures["hold_cpu_s"])
+    assert (figures["pick_retries"], figures["hold_retries"]) == (1, 0)
+
+
+def test_corner_with_moved_code_verifies_and_holds(tmp_path, monkeypatch):
+    # 1.5 dB high through ten units beside the input: code 7 first, then 5
+    bench = FakeBench(monkeypatch, step_db(1.474, 10), step_db(1.3, 10))
+    figures = trim.procedure(tmp_path, HEADER_COLD, "cells.spice", 3.0, 1.2)
+    assert bench.rounds == [["pick", "hold_15"], ["verify", "hold_7"], ["hold_5"]]
+    assert (figures["first_code"], figures["code"]) == (7, 5)
+    assert figures["verify_db"] == pytest.approx(step_db(1.474, 10)(7))
+    assert figures["gain_db"] == pytest.approx(step_db(1.3, 10)(5))
+    assert figures["runs"] == 5 and figures["cpu_s"] == pytest.approx(sum(100.0 + k for k in range(1, 6)))
+
+
+def test_trim_point_with_moved_code(tmp_path, monkeypatch):
+    bench = FakeBench(monkeypatch, step_db(1.474, 10), step_db(1.474, 10))
+    figures = trim.procedure(tmp_path, HEADER_TT, "cells.spice", 3.3, 1.2)
+    assert bench.rounds == [["pick"], ["verify"], ["hold_5"]]
+    assert figures["gain_db"] == pytest.approx(step_db(1.474, 10)(5), abs=1e-9)
+    assert abs(figures["gain_db"]) < 0.05
+
+
+def test_trim_point_with_code_kept_after_verify(tmp_path, monkeypatch):
+    # A multiplicative error needs no second pick: the verify run is the hold run.
+    bench = FakeBench(monkeypatch, step_db(1.0), step_db(1.0))
+    figures = trim.procedure(tmp_path, HEADER_TT, "cells.spice", 3.3, 1.2)
+    assert bench.rounds == [["pick"], ["verify"]]
+    assert figures["code"] == figures["first_code"] == 9
+    assert figures["verify_cpu_s"] == 0.0 and figures["hold_cpu_s"] > 0 and figures["runs"] == 2
+
+
+def test_shifted_case_figures(tmp_path, monkeypatch):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    FakeBench(monkeypatch, step_db(1.474, 10), step_db(1.474, 10))
+    figures = trim.shifted_figures(tmp_path, HEADER_TT, str(tmp_path / "cells.spice"), 3.3, 1.2)
+    assert figures["shift_code"] == 5 and figures["shift_code_drop"] == 10
+    assert figures["shift_pick_db"] == pytest.approx(1.474)
+    assert (tmp_path / "cells_shifted.spice").exists()
+
+
+def test_unknown_case_is_refused():
+    assert trim.main(["widened"]) == 2

@@ -1,0 +1,110 @@
+# Cost of a whole-filter transient and the stop at a clock edge
+
+A whole-filter transient took 550 to 970 s of CPU, and one in four to six
+stopped with "timestep too small" a few nanoseconds after a clock edge.
+
+## Where the time goes
+
+The tt response deck of commit 728a0a9 was run unchanged through `signoff
+sim signoff/parlad.toml response --corner tt` and its `rusage` read with
+`python3 -m parlad.speed profile RUN_FOLDER`. The deck has 7559 equations.
+
+| quantity                                   | per clock period |
+|--------------------------------------------|------------------|
+| timepoints                                 | 358              |
+| rejected timepoints                        | 95.5 (27 %)      |
+| Newton iterations                          | 1406             |
+| accepted timepoints in the fitted record   | 261              |
+
+Device evaluation took 83.6 % of the 838 s, factoring and solving 11.5 %.
+Every rejected timepoint was rejected for truncation error: the same deck cut
+to 6 us gave the same 34,721 iterations and 8,786 timepoints with itl4 set to
+5, 10, 20 or 60, because this ngspice raises any itl4 below 100 to 100 and no
+Newton solve failed in that span.
+
+Of the 261 accepted timepoints a period, about 200 fall within 15 ns after
+each clock edge, in five bursts of 15 to 25 points: the clock input, the
+non-overlap delay line, the lead stage, the early phase falling (11.5 ns
+after the rising clock edge) and the late phase with its switches. The
+smallest steps, 7 to 34 ps, are at the clock input and the early phase. The
+other 58 points are the quiet part of each phase, one every 5 ns, the
+largest step of the deck.
+
+Re-running the identical deck while the machine ran other simulations took
+980 s against 838 s, so CPU time is compared only between runs made side by
+side in one batch (`make speed`).
+
+## Typed-out capacitors
+
+INT1 is simulated as its extraction, with every unit a kit cap_cmim of its
+own (1238 units). Each cap_cmim is a subcircuit with a 55 mOhm series
+resistor and therefore one node. With INT2 also typed out as 738 unit
+capacitors of 50 fF, the deck grew from 7559 to 8289 equations and a 6 us run
+from 279.9 to 288.6 s of CPU (3.1 %) at the same timepoints, run side by
+side. All five integrators typed out (about 10,900 equations) would cost
+about 14 % more a transient.
+
+## The stop
+
+With the largest step raised from 5 to 20 ns, the tt response deck stopped
+reproducibly at 151.256 ns, reported at node clk. The last accepted point
+was a normal step of 0.36 ns, in the middle of the lead stage of the phi1
+generator. Every step cut that followed (0.36 ns divided by 8 down to
+2.5e-20 s) failed its 100 Newton iterations.
+
+A step cut to 1e-20 s starts from a state that already satisfies the
+circuit, so its Newton solve should converge at once. It does not here
+because every transistor and every rppd resistor of the kit is an OSDI
+device, and ngspice's OSDI load evaluates each device at the last Newton
+iterate. After a failed solve the next, shorter step therefore starts from
+the failed iterate and not from the last accepted point, as the built-in
+devices do through their predictor state. The kit's PSP and R3 models also
+have no voltage limiting, so one iterate with a forward-biased junction or a
+switch far from its solution is not pulled back. The node named (clk, a code
+pin) is only the first node in matrix order that misses its 1 uV tolerance;
+it is a low-voltage pin, where the tolerance is tightest.
+
+Tried on the stopping deck, cut to 0.3 us:
+
+| change                                        | result            |
+|-----------------------------------------------|-------------------|
+| itl4 5 or 60, gmin 1e-10                      | the same stop at 151.256 ns: OSDI devices ignore gmin |
+| the rppd of the lead stage linear              | stop at 219 ns    |
+| every rppd linear (a test only)               | no stop in 0.3 us and in 6 us |
+| one bias-block rppd linear at a time          | three of six stop at 216 to 220 ns |
+| vntol 10 uV                                   | no stop in 0.3 us; with a 25 ns step the full deck stopped at 219 ns |
+| rshunt 1 TOhm on every node                   | no stop in 0.3 us; with a 25 ns step the full deck stopped at 215 ns |
+| chgtol 1e-13, abstol 10 pA                    | stops at 5.8 ns and 219 ns |
+
+Any change of the trajectory moves the stop, as every change of step control
+did before, and none removes it. The stop is a property of the simulator with
+these device models: any Newton solve that fails once is not recovered. It
+is made rare by keeping every step small enough for the solve to converge,
+which is what the 5 ns largest step and the truncation tolerance trtol 14 do.
+The benches keep their retry with other step control, print the number of
+stops of each run as a figure (`retries`, and `pick_retries` and
+`hold_retries` in the trim bench), and count the CPU of the stopped attempts.
+
+## Attempts at a cheaper transient
+
+Each attempt was run on the full 23.6 us tt response deck side by side with
+the unchanged deck (838 s alone, 980 s in the batch).
+
+| attempt | change | result |
+|---------|--------|--------|
+| 1 | largest step 25 ns, which would take the quiet part of each phase from 58 to about 15 points a period | stopped at 7.77 us; with rshunt 1 TOhm at 215 ns; with vntol 10 uV at 219 ns |
+| 2 | truncation tolerance doubled again (trtol 28) | stopped at 1.40 us with a 5 ns largest step and at 70 ns with 25 ns |
+| 3 | edge rates of the filter's own load: the final clock buffers sized for about 0.9 pF a line in place of 2 pF | 2.5 % fewer timepoints and 2.7 % fewer iterations over the first 6 us, since the number of points an edge needs at a given truncation tolerance does not depend on the edge's duration |
+
+Shaping the THD bench's tone (a larger amplitude for the first few
+microseconds) was worked out on the ideal filter as a way to read the THD
+before 14 us: a two-level envelope still left the output envelope 10 to 22 %
+off its steady value at 6 to 8 us and drove INT1 and INT4 to 1.57 times their
+full swing, and an envelope that settles exactly needs 5 to 9 times the
+input. The harmonics would then be read on a moving envelope, so the THD
+record keeps its length.
+
+The CPU ratio of a whole-filter transient therefore stays near 1.0 against
+728a0a9, recorded with these three attempts. The wall time of the trim
+bench falls, since its pick run and its hold run at code 15 now run side by
+side. The figures of `make speed` for this commit are in the README.
