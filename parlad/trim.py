@@ -302,6 +302,15 @@ def pick(gain_db, code=NOMINAL_CODE, c0=None):
     return ms.pick_code(gain_db, nominal=code, c0=effective_c0() if c0 is None else c0, bits=dsg.TRIM_BITS)
 
 
+def pick_beside(gain_db, c0=None):
+    """Code for 0 dB if the whole error read at the nominal code is capacitance beside the input branch."""
+    c0 = effective_c0() if c0 is None else c0
+    if not math.isfinite(gain_db):
+        raise ms.MeasurementError("gain is not a number")
+    extra = (c0 + NOMINAL_CODE) * (10 ** (gain_db / 20) - 1)
+    return min(max(round(NOMINAL_CODE - extra), 0), 2 ** dsg.TRIM_BITS - 1)
+
+
 # Below this many codes between the two readings their ratio places C0 too
 # loosely, and the drawn C0 is used.
 REPICK_MIN_STEP = 3
@@ -351,13 +360,15 @@ def cm_start(path):
 def procedure(folder, header, netlist, vdd, vddd):
     """Pick at the trim point, verify the picked code there, and hold it at the corner.
 
-    The first pick assumes that the gain follows C0 + code with the drawn C0.
-    A gain error from capacitance beside the input branch is then corrected
-    only in part (about 84% of a 1.5 dB error), so the gain is read again at
-    the trim point with the picked code and the code is picked once more from
-    both readings. Away
-    from the trim point each trim-point run goes side by side with a hold run
-    at the corner at the same code, which serves when that code is kept.
+    A gain error read at code 15 may scale the whole gain (capacitor ratios,
+    OTA gain) or come from capacitance beside the input branch, which the
+    trim array cannot tell apart from C0. The two causes give two codes
+    (a 1.5 dB error from capacitance beside the branch is only 84% corrected
+    by the first), so both are read at the trim point side by side and the
+    code is picked again from the reading farther from code 15 and the one
+    at 15. A picked code that was read is not run again. Away from the trim
+    point each trim-point run goes side by side with a hold run at the
+    corner at the same code.
     """
     trim_point = at_trim_point(header, vdd, vddd)
 
@@ -370,41 +381,55 @@ def procedure(folder, header, netlist, vdd, vddd):
                                         vdd, vddd, code, STOP, attempt=step)
 
     # A run at the trim point is also the hold run there.
-    held = {}
+    held, point, rounds = {}, {}, []
 
-    def measure(name, code):
+    def measure(codes, names):
+        jobs = [(name, at_point(code)) for name, code in zip(names, codes)]
+        if not trim_point:
+            jobs += [(f"hold_{code}", at_corner(code)) for code in codes]
+        results = side_by_side(folder, jobs)
+        rounds.append(len(jobs))
+        for code, result in zip(codes, results):
+            point[code] = (result, tone_gain_db(result[0], TRIM_VDD))
+        holds = results if trim_point else results[len(codes):]
+        held.update(zip(codes, holds))
+
+    def hold(code):
         if trim_point:
-            result, = side_by_side(folder, [(name, at_point(code))])
-            held[code] = result
+            measure([code], [f"hold_{code}"])
         else:
-            result, held[code] = side_by_side(folder, [(name, at_point(code)),
-                                                       (f"hold_{code}", at_corner(code))])
-        return result, tone_gain_db(result[0], TRIM_VDD)
+            held[code], = side_by_side(folder, [(f"hold_{code}", at_corner(code))])
+            rounds.append(1)
 
-    pick_run, pick_db = measure("pick", NOMINAL_CODE)
-    first = pick(pick_db)
-    verify_run, verify_db, code = None, pick_db, first
-    if first != NOMINAL_CODE:
-        verify_run, verify_db = measure("verify", first)
-        code = repick(pick_db, first, verify_db)
+    measure([NOMINAL_CODE], ["pick"])
+    pick_run, pick_db = point[NOMINAL_CODE]
+    first, beside = pick(pick_db), pick_beside(pick_db)
+    tried = sorted({first, beside} - {NOMINAL_CODE}, key=lambda code: abs(code - NOMINAL_CODE), reverse=True)
+    code, verify_code = NOMINAL_CODE, NOMINAL_CODE
+    if tried:
+        measure(tried, ["verify", "verify_near"][:len(tried)])
+        verify_code = tried[0]
+        code = repick(pick_db, verify_code, point[verify_code][1])
     if code not in held:
-        held[code], = side_by_side(folder, [(f"hold_{code}", at_corner(code))])
+        hold(code)
     hold_run = held[code]
     gain_db = tone_gain_db(hold_run[0], vdd)
 
-    # The hold run at the trim point is one of the runs above.
-    unique = {id(result): result for result in [pick_run, verify_run, *held.values()] if result is not None}
-    separate_verify = verify_run is not None and verify_run is not hold_run
+    # At the trim point the hold run is one of the readings.
+    runs = {id(result): result for result in [run for run, _ in point.values()] + list(held.values())}
     separate_hold = hold_run is not pick_run
+    verify_runs = [point[c][0] for c in tried if point[c][0] is not hold_run]
     starts = {"pick": cm_start(pick_run[0]), "hold": cm_start(hold_run[0])}
     _, worst_start = ms.worst(starts, lowest=False)
-    return {"pick_db": pick_db, "first_code": first, "verify_db": verify_db, "code": code, "gain_db": gain_db,
-            "cpu_s": sum(result[1] for result in unique.values()),
-            "pick_cpu_s": pick_run[1], "verify_cpu_s": verify_run[1] if separate_verify else 0.0,
+    return {"pick_db": pick_db, "first_code": first, "beside_code": beside,
+            "verify_db": point[verify_code][1], "code": code, "gain_db": gain_db,
+            "cpu_s": sum(result[1] for result in runs.values()),
+            "pick_cpu_s": pick_run[1], "verify_cpu_s": sum(run[1] for run in verify_runs),
             "hold_cpu_s": hold_run[1] if separate_hold else 0.0,
-            "pick_retries": pick_run[2], "verify_retries": verify_run[2] if separate_verify else 0,
+            "pick_retries": pick_run[2], "verify_retries": sum(run[2] for run in verify_runs),
             "hold_retries": hold_run[2] if separate_hold else 0,
-            "runs": len(unique), "hold_run": 1 if separate_hold else 0, "cm_in_start_mv": worst_start}
+            "runs": len(runs), "rounds": len(rounds),
+            "hold_run": 1 if separate_hold else 0, "cm_in_start_mv": worst_start}
 
 
 def trim_figures(folder, header, netlist, vdd, vddd):
@@ -415,10 +440,11 @@ def shifted_figures(folder, header, netlist, vdd, vddd):
     """The procedure on a copy of the cells with the stimulus beside INT1's input branches."""
     copy = shifted_netlist(netlist, Path(folder) / "cells_shifted.spice")
     figures = procedure(folder, header, str(copy), vdd, vddd)
-    out = {f"shift_{name}": figures[name] for name in ("pick_db", "first_code", "verify_db", "code", "gain_db")}
+    out = {f"shift_{name}": figures[name] for name in ("pick_db", "first_code", "beside_code", "verify_db", "code",
+                                                     "gain_db")}
     out["shift_code_drop"] = NOMINAL_CODE - figures["code"]
     out.update({name: figures[name] for name in ("cpu_s", "pick_cpu_s", "verify_cpu_s", "hold_cpu_s",
-                                                 "pick_retries", "verify_retries", "hold_retries", "runs")})
+                                                 "pick_retries", "verify_retries", "hold_retries", "runs", "rounds")})
     return out
 
 

@@ -439,32 +439,57 @@ def test_corner_runs_pick_and_hold_side_by_side(tmp_path, monkeypatch):
     assert (figures["pick_retries"], figures["hold_retries"]) == (1, 0)
 
 
-def test_corner_with_moved_code_verifies_and_holds(tmp_path, monkeypatch):
-    # 1.5 dB high through ten units beside the input: code 7 first, then 5
+def test_corner_with_moved_code_reads_both_causes(tmp_path, monkeypatch):
+    # 1.5 dB high through ten units beside the input: code 7 if the error
+    # scales the gain, code 5 if it is capacitance beside the branch
     bench = FakeBench(monkeypatch, step_db(1.474, 10), step_db(1.3, 10))
     figures = trim.procedure(tmp_path, HEADER_COLD, "cells.spice", 3.0, 1.2)
-    assert bench.rounds == [["pick", "hold_15"], ["verify", "hold_7"], ["hold_5"]]
-    assert (figures["first_code"], figures["code"]) == (7, 5)
-    assert figures["verify_db"] == pytest.approx(step_db(1.474, 10)(7))
+    assert bench.rounds == [["pick", "hold_15"], ["verify", "verify_near", "hold_5", "hold_7"]]
+    assert (figures["first_code"], figures["beside_code"], figures["code"]) == (7, 5, 5)
+    assert figures["verify_db"] == pytest.approx(step_db(1.474, 10)(5))
     assert figures["gain_db"] == pytest.approx(step_db(1.3, 10)(5))
-    assert figures["runs"] == 5 and figures["cpu_s"] == pytest.approx(sum(100.0 + k for k in range(1, 6)))
+    assert figures["runs"] == 6 and figures["rounds"] == 2
+    assert figures["cpu_s"] == pytest.approx(sum(100.0 + k for k in range(1, 7)))
 
 
 def test_trim_point_with_moved_code(tmp_path, monkeypatch):
     bench = FakeBench(monkeypatch, step_db(1.474, 10), step_db(1.474, 10))
     figures = trim.procedure(tmp_path, HEADER_TT, "cells.spice", 3.3, 1.2)
-    assert bench.rounds == [["pick"], ["verify"], ["hold_5"]]
+    assert bench.rounds == [["pick"], ["verify", "verify_near"]]
     assert figures["gain_db"] == pytest.approx(step_db(1.474, 10)(5), abs=1e-9)
     assert abs(figures["gain_db"]) < 0.05
+    assert figures["hold_cpu_s"] > 0 and figures["verify_cpu_s"] > 0 and figures["runs"] == 3
 
 
 def test_trim_point_with_code_kept_after_verify(tmp_path, monkeypatch):
-    # A multiplicative error needs no second pick: the verify run is the hold run.
+    # A gain error that scales the whole gain: the code read on the other
+    # cause's assumption is picked from the two readings as well.
     bench = FakeBench(monkeypatch, step_db(1.0), step_db(1.0))
     figures = trim.procedure(tmp_path, HEADER_TT, "cells.spice", 3.3, 1.2)
-    assert bench.rounds == [["pick"], ["verify"]]
-    assert figures["code"] == figures["first_code"] == 9
-    assert figures["verify_cpu_s"] == 0.0 and figures["hold_cpu_s"] > 0 and figures["runs"] == 2
+    assert bench.rounds == [["pick"], ["verify", "verify_near"]]
+    assert (figures["first_code"], figures["beside_code"]) == (9, 8)
+    assert figures["code"] == 9 and figures["runs"] == 3 and figures["rounds"] == 2
+
+
+def test_pick_when_the_causes_disagree_by_a_code_outside_the_readings(tmp_path, monkeypatch):
+    # Readings that place the code at neither of the two tried codes need a
+    # third round at the trim point.
+    bench = FakeBench(monkeypatch, step_db(1.474, 10), step_db(1.474, 10))
+    monkeypatch.setattr(trim, "repick", lambda pick_db, first, verify_db: 6)
+    figures = trim.procedure(tmp_path, HEADER_TT, "cells.spice", 3.3, 1.2)
+    assert bench.rounds == [["pick"], ["verify", "verify_near"], ["hold_6"]]
+    assert figures["code"] == 6 and figures["rounds"] == 3 and figures["runs"] == 4
+
+
+@pytest.mark.parametrize("gain_db,code", [(0.0, 15), (1.4517, 5), (1.912, 2), (-1.912, 26), (12.0, 0), (-12.0, 31)])
+def test_pick_beside(gain_db, code):
+    # 15 - (C0 + 15)(10^(g/20) - 1) with C0 = 39.47: +1.912 dB gives 1.59
+    assert trim.pick_beside(gain_db) == code
+
+
+def test_pick_beside_and_pick_agree_on_small_errors():
+    for gain_db in np.linspace(-0.3, 0.3, 13):
+        assert abs(trim.pick_beside(gain_db) - trim.pick(gain_db)) <= 1
 
 
 def test_shifted_case_figures(tmp_path, monkeypatch):
