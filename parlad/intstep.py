@@ -52,7 +52,7 @@ MAX_STEPS       = (0.5e-9, 0.4e-9)  # the second for a retry after a stop
 # ============================================================================
 # Measurement
 # ============================================================================
-SAMPLE_LEAD     = post.SAMPLE_LEAD
+SAMPLE_LEAD     = 0.5e-9           # end of the phase, on the 0.5 ns steps of this bench
 SLEW_FRACTION   = 0.8
 SLOPE_SPAN      = 1e-9      # difference quotient of dv/dt
 SLOPE_GRID      = 0.1e-9

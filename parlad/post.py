@@ -35,7 +35,14 @@ THD_SAMPLES = 20
 # The free response is fitted with the fundamental and the lowest harmonics
 # in the model, since a harmonic left in the residual biases the poles.
 THD_FIT_HARMONICS = 3
-SAMPLE_LEAD = 0.5e-9
+# Each sample is read 1.5 ns before p1e falls through half its swing. The
+# output is flat to 0.1 uV from about 2.5 ns before that crossing, but p1e
+# starts to fall about 0.5 ns before it at 3.0 V, and its feedthrough of a
+# few hundred microvolts then enters a sample read 0.5 ns ahead by the linear
+# interpolation between the last flat timepoint and the first one of the
+# edge: 4 to 12 uV, changing with where the solver put its points (the
+# disturbance of the ss_cold response record at 16.65 us).
+SAMPLE_LEAD = 1.5e-9
 SUPPLY_TOLERANCE = 0.02    # clock high level against the corner's VDD
 # The response is fitted with the filter's own structure: its two pole pairs,
 # started from the design, the pole near z = 0.014 folded into the numerator,

@@ -95,6 +95,8 @@ the unchanged deck (838 s alone, 980 s in the batch).
 | 1 | largest step 25 ns, which would take the quiet part of each phase from 58 to about 15 points a period | stopped at 7.77 us; with rshunt 1 TOhm at 215 ns; with vntol 10 uV at 219 ns |
 | 2 | truncation tolerance doubled again (trtol 28) | stopped at 1.40 us with a 5 ns largest step and at 70 ns with 25 ns |
 | 3 | edge rates of the filter's own load: the final clock buffers sized for about 0.9 pF a line in place of 2 pF | 2.5 % fewer timepoints and 2.7 % fewer iterations over the first 6 us, since the number of points an edge needs at a given truncation tolerance does not depend on the edge's duration |
+| 4 | a clock source without breakpoints: the pulse source replaced by a smooth edge of about 0.8 ns (a B-source, vdd/2 (1 + tanh(110 sin(2 pi 4 MHz (t - 20 ns))))), so that no step is cut at the source's four corners a period | stopped at 267 ns, named at code0: without the breakpoints the first step into each clock edge is too long for the Newton solve |
+| 5 | trapezoidal integration in place of gear, trtol 14, on the tt response deck cut to 6 us, run side by side with the unchanged deck | 3468 accepted and 880 rejected timepoints against 6414 and 2372, 18,732 Newton iterations against 34,721, 81.8 s against 155.8 s of transient analysis (0.53); but the output sampled 1.5 ns ahead of each p1e edge from 2 to 5.5 us moved by up to 257 uV of 11.5 mV (2.2 %), the p1e edge by 0.58 ns, and consecutive p1e edges lay up to 0.65 ns off the 4 MHz grid, which the benches refuse: far beyond the 0.01 dB of the gain rows |
 
 Shaping the THD bench's tone (a larger amplitude for the first few
 microseconds) was worked out on the ideal filter as a way to read the THD
@@ -104,7 +106,9 @@ full swing, and an envelope that settles exactly needs 5 to 9 times the
 input. The harmonics would then be read on a moving envelope, so the THD
 record keeps its length.
 
-The CPU ratio of a whole-filter transient therefore stays near 1.0 against
-728a0a9, recorded with these three attempts. The wall time of the trim
+Attempts 4 and 5 were run on scratch copies of the deck at tt, made by hand
+from the deck that `signoff sim` writes, on one thread each. The CPU ratio
+of a whole-filter transient therefore stays near 1.0 against 728a0a9,
+recorded with these five attempts. The wall time of the trim
 bench falls, since its pick run and its hold run at code 15 now run side by
 side. The figures of `make speed` for this commit are in the README.

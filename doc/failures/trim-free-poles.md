@@ -52,10 +52,21 @@ code 7, which by the pick's rule lowers the gain by 1.38 dB, while the
 filter lowers it by 1.15 dB. The held gain would be about +0.30 dB, at the
 edge of the specification's window.
 
-The procedure now reads the gain again at the trim point with the first
-code, and the ratio of the two readings gives the C0 that the branch really
-has (49.4 units on the ideal filter against 49.47). The code is picked again
-from the second reading with that C0, which gives code 5 and about -0.01 dB.
-When the first code lies within two codes of 15, the drawn C0 is kept,
-because the ratio of two readings so close places C0 too loosely. When the
-first pick keeps code 15 no further run is made, as before.
+A first fix read the gain again at the trim point with the first code, took
+the C0 that the branch really has from the ratio of the two readings (49.4
+units on the ideal filter against 49.47) and picked again, which gives code 5
+and about -0.01 dB. That was three rounds of runs one after the other on the
+shifted case (pick, second reading, hold), the longest chain of the CI run.
+
+The pick cannot tell the two causes of a gain error apart from the reading at
+code 15 alone: an error that scales the whole gain (capacitor ratios, OTA
+gain) is undone by the code of the pick's rule, and an error from capacitance
+beside the input branch needs the code 15 - (C0 + 15)(10^(g/20) - 1), code 5
+at +1.452 dB where the first rule gives 7. The procedure now reads both codes
+at the trim point side by side in its second round, picks again from the
+reading at the code farther from 15 and the one at 15, and runs the picked
+code only if neither reading was made at it. On the shifted case the two
+readings are at codes 7 and 5, the pick again gives 5, and that reading is
+already the hold at the trim point: two rounds. When the first pick keeps
+code 15 no further run is made, as before; away from the trim point each
+reading at the trim point goes side by side with a hold run at the corner.
