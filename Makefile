@@ -83,6 +83,9 @@ signoff:
 	done; \
 	for p in $$pids; do wait $$p || status=1; done; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== $(SIGNOFF) run $$c"; cat build/logs/signoff-$$n.log; done; \
+	echo "== CPU of every whole-filter transient (cpu_s) and its stops"; \
+	$(PYTHON) -m parlad.cost build/signoff/parlad || status=1; \
+	echo "== open items (signoff/pending)"; cat signoff/pending || status=1; \
 	exit $$status
 
 test: gmid check-netlists layout unit signoff

@@ -9,8 +9,9 @@ extracts INT1 in each, and runs the same whole-filter benches of both at the
 same time on this machine: the response at tt, the THD at tt, ss_hot and
 ss_cold, and the trim reading at tt. Each transient's cpu_s, stops and
 timepoints are printed with the ratio of new to old, and every figure is
-read from both records by this tree's measurement code and held to its
-precision. The second form prints the cost of one run from its log and
+held to its precision: the response and THD figures read from both records
+by this tree's measurement code, the trim figure as each commit's bench
+printed it. The second form prints the cost of one run from its log and
 waveform file.
 """
 import argparse
@@ -118,14 +119,28 @@ def harmonics_uv(path, vdd):
     return {f"h{h}_uv": 1e6 * amp for h, amp in zip(HARMONICS, amps)}
 
 
+def printed_figure(log, name):
+    """A figure that a bench printed in its command log; a missing one fails."""
+    found = re.findall(rf"(?m)^{name} = (\S+)$", Path(log).read_text())
+    if not found:
+        raise ms.MeasurementError(f"{log} does not print {name}")
+    return float(found[-1])
+
+
 def figures(bench, folder, vdd):
+    """Response and THD figures read from the record by this tree's code.
+
+    The trim record of 728a0a9 runs to 14 us, too short for the free-pole
+    reading that needs 22 us (finding T1), so the trim figure is each
+    commit's own reading at code 15 as its bench printed it.
+    """
     folder = Path(folder)
     if bench == "response":
         found = post.response(folder, vdd, 1.2)
         return {key: found[key] for key in ("f0_khz", "passband_db", "att100_db", "att400_db")}
     if bench == "thd":
         return harmonics_uv(folder / "thd.txt", vdd)
-    return {"trim_db": trim.tone_gain_db(folder, vdd)}
+    return {"trim_db": printed_figure(folder.parent.parent / "command.log", "pick_db")}
 
 
 def moved_beyond(name, old, new):
