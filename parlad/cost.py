@@ -12,15 +12,16 @@ import re
 import sys
 from pathlib import Path
 
-WHOLE_FILTER = ("trim", "shifted", "response", "thd")
+WHOLE_FILTER = ("trim", "response", "thd")
 # Figures that each whole-filter bench prints about its own cost: the CPU of
 # all its transients, stopped attempts included, and the stops of each kind
-# of run. The trim benches print the number of transients as well.
+# of run. The trim bench prints the number of its transients as well, and at
+# tt the same figures of its shifted case under the prefix shift_.
 CPU = "cpu_s"
 STOPS = {"trim": ("pick_retries", "verify_retries", "hold_retries"),
-         "shifted": ("pick_retries", "verify_retries", "hold_retries"),
          "response": ("retries",), "thd": ("retries",)}
-RUNS = {"trim": "runs", "shifted": "runs"}
+RUNS = {"trim": "runs"}
+SHIFTED = "shift_"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -51,11 +52,14 @@ def runs(folder):
         for log in logs:
             figures = read_figures(log)
             names = (CPU, *STOPS[bench]) + ((RUNS[bench],) if bench in RUNS else ())
-            missing = [name for name in names if name not in figures]
-            if missing:
-                raise CostError(f"{log} does not print {', '.join(missing)}")
-            rows.append((bench, log.parent.name, figures[CPU], int(sum(figures[n] for n in STOPS[bench])),
-                         int(figures[RUNS[bench]]) if bench in RUNS else 1))
+            cases = [("", bench)] + ([(SHIFTED, f"{bench} shifted")] if SHIFTED + CPU in figures else [])
+            for prefix, label in cases:
+                missing = [prefix + name for name in names if prefix + name not in figures]
+                if missing:
+                    raise CostError(f"{log} does not print {', '.join(missing)}")
+                rows.append((label, log.parent.name, figures[prefix + CPU],
+                             int(sum(figures[prefix + n] for n in STOPS[bench])),
+                             int(figures[prefix + RUNS[bench]]) if bench in RUNS else 1))
     return rows
 
 
@@ -67,9 +71,9 @@ def main(argv=None):
     except (CostError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"{'bench':10s} {'corner':18s} {'runs':>4s} {'cpu_s':>8s} {'stops':>5s}")
+    print(f"{'bench':13s} {'corner':15s} {'runs':>4s} {'cpu_s':>8s} {'stops':>5s}")
     for bench, corner, cpu, stops, count in rows:
-        print(f"{bench:10s} {corner:18s} {count:4d} {cpu:8.0f} {stops:5d}")
+        print(f"{bench:13s} {corner:15s} {count:4d} {cpu:8.0f} {stops:5d}")
     print(f"{'all':29s} {sum(r[4] for r in rows):4d} {sum(r[2] for r in rows):8.0f} {sum(r[3] for r in rows):5d}")
     return 0
 

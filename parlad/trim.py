@@ -3,13 +3,14 @@
 # ============================================================================
 """Command bench: pick the code at 3.3 V and 27 C, hold it at the corner.
 
-Usage: python3 -m parlad.trim [shifted]
+Usage: python3 -m parlad.trim, as a sign-off bench
 
 Every run uses the corner's process and the same mismatch sample. The
-untrimmed gain at the corner is the response bench's passband_db. The shifted
-case adds capacitors beside INT1's input branches in its own copy of the cell
-netlist, a stimulus of the bench that raises the untrimmed gain by about
-1.5 dB, and runs the same procedure.
+untrimmed gain at the corner is the response bench's passband_db. At tt
+without mismatch the bench also runs the shifted case beside its own pick:
+capacitors beside INT1's input branches in its own copy of the cell netlist,
+a stimulus of the bench that raises the untrimmed gain by about 1.5 dB,
+trimmed by the same procedure (figures shift_*).
 """
 import concurrent.futures
 import functools
@@ -54,6 +55,7 @@ SLOW_RADIUS_LIMIT = 0.998
 # Stimulus of the shifted case: ten units of the trim array beside each input
 # branch raise the gain by 20 log10((C0 + 15 + 10) / (C0 + 15)), about 1.5 dB.
 SHIFT_UNITS = 10
+SHIFT_CORNER = "tt"         # the shifted case runs at this corner, without mismatch
 SHIFT_PREFIX = "XSHIFT"
 
 
@@ -432,30 +434,38 @@ def procedure(folder, header, netlist, vdd, vddd):
             "hold_run": 1 if separate_hold else 0, "cm_in_start_mv": worst_start}
 
 
-def trim_figures(folder, header, netlist, vdd, vddd):
-    return procedure(folder, header, netlist, vdd, vddd)
-
-
 def shifted_figures(folder, header, netlist, vdd, vddd):
-    """The procedure on a copy of the cells with the stimulus beside INT1's input branches."""
-    copy = shifted_netlist(netlist, Path(folder) / "cells_shifted.spice")
+    """The procedure in its own folder on a copy of the cells with the stimulus beside INT1's input branches."""
+    folder = Path(folder) / "shifted"
+    copy = shifted_netlist(netlist, folder / "cells_shifted.spice")
     figures = procedure(folder, header, str(copy), vdd, vddd)
-    out = {f"shift_{name}": figures[name] for name in ("pick_db", "first_code", "beside_code", "verify_db", "code",
-                                                     "gain_db")}
+    out = {f"shift_{name}": figures[name] for name in (
+        "pick_db", "first_code", "beside_code", "verify_db", "code", "gain_db", "cpu_s", "pick_cpu_s",
+        "verify_cpu_s", "hold_cpu_s", "pick_retries", "verify_retries", "hold_retries", "runs", "rounds")}
     out["shift_code_drop"] = NOMINAL_CODE - figures["code"]
-    out.update({name: figures[name] for name in ("cpu_s", "pick_cpu_s", "verify_cpu_s", "hold_cpu_s",
-                                                 "pick_retries", "verify_retries", "hold_retries", "runs", "rounds")})
     return out
 
 
-CASES = {"trim": trim_figures, "shifted": shifted_figures}
+def trim_figures(folder, header, netlist, vdd, vddd, shifted=False):
+    """The procedure at the corner; with shifted, the shifted case side by side with it.
+
+    The shifted case is a chain of two rounds of runs. It goes with the trim
+    bench at tt, which starts among the first whole-filter benches, so that
+    the chain does not trail the rest of a sign-off run.
+    """
+    if not shifted:
+        return procedure(folder, header, netlist, vdd, vddd)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        own = pool.submit(procedure, folder, header, netlist, vdd, vddd)
+        shift = pool.submit(shifted_figures, folder, header, netlist, vdd, vddd)
+        return own.result() | shift.result()
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    case = argv[0] if argv else "trim"
-    if len(argv) > 1 or case not in CASES:
-        print("usage: python3 -m parlad.trim [shifted]", file=sys.stderr)
+    if argv:
+        print("usage: python3 -m parlad.trim (a sign-off bench: reads SIGNOFF_DIR, _HEADER, _NETLIST, _VDD, "
+              "_VDDD, _CORNER and _SEED)", file=sys.stderr)
         return 2
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -463,7 +473,8 @@ def main(argv=None):
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
-        figures = CASES[case](folder, header, netlist, vdd, vddd)
+        shifted = os.environ.get("SIGNOFF_CORNER") == SHIFT_CORNER and not os.environ.get("SIGNOFF_SEED")
+        figures = trim_figures(folder, header, netlist, vdd, vddd, shifted)
     except (KeyError, ValueError, ms.MeasurementError, spice.SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -13,9 +13,12 @@ def bench_log(root, bench, corner, text):
 TRIM = "pick_db = 0.01\ncpu_s = 1500\npick_retries = 1\nverify_retries = 0\nhold_retries = 2\nruns = 2\n"
 
 
+SHIFTED = "".join(f"shift_{line}\n" for line in TRIM.replace("runs = 2", "runs = 3").splitlines())
+
+
 def full_run(root):
     bench_log(root, "trim", "ss_hot", TRIM)
-    bench_log(root, "shifted", "tt", TRIM.replace("runs = 2", "runs = 3"))
+    bench_log(root, "trim", "tt", TRIM.replace("cpu_s = 1500", "cpu_s = 600") + SHIFTED)
     bench_log(root, "response", "tt", "f0_khz = 200.1\ncpu_s = 700\nretries = 0\n")
     bench_log(root, "thd", "tt", "cpu_s = 800.5\nretries = 1\n")
 
@@ -23,8 +26,17 @@ def full_run(root):
 def test_every_bench_and_its_stops(tmp_path):
     full_run(tmp_path)
     rows = cost.runs(tmp_path)
-    assert rows == [("trim", "ss_hot", 1500.0, 3, 2), ("shifted", "tt", 1500.0, 3, 3),
+    assert rows == [("trim", "ss_hot", 1500.0, 3, 2), ("trim", "tt", 600.0, 3, 2),
+                    ("trim shifted", "tt", 1500.0, 3, 3),
                     ("response", "tt", 700.0, 0, 1), ("thd", "tt", 800.5, 1, 1)]
+
+
+def test_shifted_case_missing_a_figure_fails(tmp_path):
+    full_run(tmp_path)
+    log = tmp_path / "spec" / "trim" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("shift_hold_retries = 2\n", ""))
+    with pytest.raises(cost.CostError, match="shift_hold_retries"):
+        cost.runs(tmp_path)
 
 
 def test_missing_bench_fails(tmp_path):

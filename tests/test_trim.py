@@ -498,7 +498,54 @@ def test_shifted_case_figures(tmp_path, monkeypatch):
     figures = trim.shifted_figures(tmp_path, HEADER_TT, str(tmp_path / "cells.spice"), 3.3, 1.2)
     assert figures["shift_code"] == 5 and figures["shift_code_drop"] == 10
     assert figures["shift_pick_db"] == pytest.approx(1.474)
-    assert (tmp_path / "cells_shifted.spice").exists()
+    assert figures["shift_runs"] == 3 and figures["shift_rounds"] == 2
+    assert {"shift_cpu_s", "shift_pick_retries", "shift_verify_retries", "shift_hold_retries"} <= set(figures)
+    assert (tmp_path / "shifted" / "cells_shifted.spice").exists()
+
+
+class FakeShiftedBench(FakeBench):
+    """Runs on the shifted copy of the cells read the shifted table."""
+
+    def __init__(self, monkeypatch, point_db, shifted_db):
+        super().__init__(monkeypatch, point_db, point_db)
+        self.shifted_db = shifted_db
+
+    def run(self, folder, name, make_deck):
+        deck = make_deck(("5n", ""))
+        code = int(re.search(r"code=(\d+)", deck).group(1))
+        self.calls.append(name)
+        return (("shifted" if "cells_shifted" in deck else "point", code), 100.0, 0)
+
+    def gain(self, path, vdd):
+        where, code = path
+        return (self.shifted_db if where == "shifted" else self.point_db)(code)
+
+
+def test_trim_at_tt_runs_the_shifted_case_beside_its_pick(tmp_path, monkeypatch):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    bench = FakeShiftedBench(monkeypatch, step_db(0.01), step_db(1.474, 10))
+    figures = trim.trim_figures(tmp_path, HEADER_TT, str(tmp_path / "cells.spice"), 3.3, 1.2, shifted=True)
+    assert figures["code"] == 15 and figures["gain_db"] == pytest.approx(0.01) and figures["runs"] == 1
+    assert figures["shift_code"] == 5 and figures["shift_runs"] == 3
+    assert sorted(bench.calls) == ["pick", "pick", "verify", "verify_near"]
+
+
+def test_trim_without_shifted_case_prints_no_shift_figure(tmp_path, monkeypatch):
+    FakeShiftedBench(monkeypatch, step_db(0.01), step_db(1.474, 10))
+    figures = trim.trim_figures(tmp_path, HEADER_TT, "cells.spice", 3.3, 1.2)
+    assert not any(name.startswith("shift_") for name in figures)
+
+
+@pytest.mark.parametrize("corner, seed, shifted", [("tt", "", True), ("tt", "2", False), ("ss_cold", "", False)])
+def test_shifted_case_only_at_tt_without_mismatch(tmp_path, monkeypatch, corner, seed, shifted):
+    seen = []
+    monkeypatch.setattr(trim, "trim_figures", lambda *args: seen.append(args[-1]) or {"code": 15})
+    (tmp_path / "header.spice").write_text(HEADER_TT)
+    for name, value in {"DIR": tmp_path, "HEADER": tmp_path / "header.spice", "NETLIST": tmp_path / "cells.spice",
+                        "VDD": "3.3", "CORNER": corner, "SEED": seed}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    assert trim.main([]) == 0
+    assert seen == [shifted]
 
 
 def test_unknown_case_is_refused():

@@ -127,7 +127,13 @@ records on the real-number model (THD against amplitude at ss_cold, a
 1.6 Vpp spectrum at tt) into `build/model/`. `python3 doc/plots.py` draws
 the datasheet's plots from a sign-off run. `python3 -m parlad.crossings
 BENCH` runs one bench at the crossings of process, passives, supply and
-temperature that the corners leave out.
+temperature that the corners leave out. `make speed` runs the whole-filter
+decks of commit 728a0a9 (`REFERENCE`) and of HEAD side by side in their own
+work trees and prints each transient's cpu_s, stops and timepoints, the
+ratio and every figure against its precision; `python3 -m parlad.speed
+profile RUN_FOLDER` prints where one run spent its timepoints. `make test`
+ends with the CPU and stops of every whole-filter transient of the sign-off
+run (`python3 -m parlad.cost`) and the open items in `signoff/pending`.
 
 ## 4 Tools
 
