@@ -242,9 +242,9 @@ its routed layout.
 ----------
 
 .. The tables of section 6 are printed by doc/plots.py, for example
-   python3 doc/plots.py --table results --signoff build/signoff/parlad --run "CI rehearsal of commit d2ba1e2"
+   python3 doc/plots.py --table results --signoff build/signoff/parlad --run "CI rehearsal of commit 5fe3a66"
 
-The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI rehearsal of commit d2ba1e2.
+The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI rehearsal of commit 5fe3a66.
 
 .. list-table::
    :header-rows: 1
@@ -261,16 +261,16 @@ The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI 
    * - main_typ
      - centre-band gain of the untrimmed filter at its nominal code, transistors
      - -1 to 1 dB
-     - 0.00951 dB
-     - 0.00951 dB (tt)
+     - 0.00959 dB
+     - 0.00959 dB (tt)
      - schematic, INT1 extracted
      - response
      - met
    * - main
      - centre-band gain of the untrimmed filter at its nominal code stays inside the trim range, transistors
      - -2 to 2 dB
-     - 0.00951 dB
-     - 0.0537 dB (ff_hot)
+     - 0.00959 dB
+     - 0.0538 dB (ff_hot)
      - schematic, INT1 extracted
      - response
      - met
@@ -293,16 +293,16 @@ The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI 
    * - gain_trimmed
      - centre-band gain with the code picked at 3.3 V and 27 C and held at this corner, transistors
      - -0.3 to 0.3 dB
-     - 0.00968 dB
-     - 0.0596 dB (ff_hot)
+     - 0.00907 dB
+     - 0.0557 dB (ff_hot)
      - schematic, INT1 extracted
      - trim
      - met
    * - gain_trimmed_mc
      - trimmed centre-band gain over fixed-seed mismatch at typical, transistors
      - -0.3 to 0.3 dB
-     - 0.0104 to 0.0127 dB (3 samples)
-     - 0.0127 dB (tt sample 3)
+     - 0.00596 to 0.00979 dB (3 samples)
+     - 0.00979 dB (tt sample 3)
      - schematic, INT1 extracted
      - trim
      - met
@@ -310,7 +310,7 @@ The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI 
      - attenuation at 100 kHz below the centre-band gain, transistors
      - at least 28 dB
      - 31.07 dB
-     - 31.05 dB (ff_hot)
+     - 31.06 dB (ff_hot)
      - schematic, INT1 extracted
      - response
      - met
@@ -325,56 +325,56 @@ The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI 
    * - thd
      - THD at 1.6 Vpp differential output and 200 kHz, transistors
      - at most -60 dB
-     - -85.64 dB
-     - -76.63 dB (ss_hot)
+     - -85.53 dB
+     - -81.24 dB (ss_cold)
      - schematic, INT1 extracted
      - thd
      - met
    * - thd_mc
      - THD over fixed-seed mismatch at typical, transistors
      - at most -60 dB
-     - -85.36 to -84.21 dB (3 samples)
-     - -84.2 dB (tt sample 2)
+     - -85.38 to -84.04 dB (3 samples)
+     - -84.04 dB (tt sample 2)
      - schematic, INT1 extracted
      - thd
      - met
    * - thd_stretch
      - stretch THD within the same power
      - at most -70 dB
-     - -85.64 dB
-     - -76.63 dB (ss_hot)
+     - -85.53 dB
+     - -81.24 dB (ss_cold)
      - schematic, INT1 extracted
      - thd
      - met (stretch)
    * - dr
      - 1.6 Vpp differential sine over estimated output noise to 2 MHz (kT/C and OTA .noise), estimate
      - at least 68 dB
-     - 69.04 dB (85 C)
-     - 68.77 dB (ff_hot temp=85)
+     - 69.64 dB (85 C)
+     - 69.34 dB (ff_hot temp=85)
      - schematic
      - noise
      - met
    * - dr_stretch
      - stretch dynamic range within the same power, estimate
      - at least 72 dB
-     - 69.04 dB (85 C)
-     - 68.77 dB (ff_hot temp=85)
+     - 69.64 dB (85 C)
+     - 69.34 dB (ff_hot temp=85)
      - schematic
      - noise
      - missed (stretch)
    * - pm_dm
      - least differential-loop phase margin of every OTA in each phase, switched capacitors as average load
      - at least 60 deg
-     - 83.57 deg
-     - 83.06 deg (ff_hot)
+     - 84.11 deg
+     - 83.73 deg (ff_hot)
      - schematic
      - stability
      - met
    * - pm_cm
      - least common-mode-loop phase margin of every OTA in each phase, switched capacitors as average load
      - at least 60 deg
-     - 85.39 deg
-     - 84.86 deg (ss_cold)
+     - 85.43 deg
+     - 84.99 deg (ss_hot)
      - schematic
      - stability
      - met
@@ -382,7 +382,7 @@ The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI 
      - least phase margin of the regulated-cascode booster loops
      - at least 60 deg
      - 77.44 deg
-     - 76.35 deg (ff_hot)
+     - 76.34 deg (ff_hot)
      - schematic
      - stability
      - met
@@ -422,7 +422,7 @@ The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI 
      - gain change from the nominal code to code 31
      - at least 2 dB
      - 2.29 dB
-     - 2.29 dB (ss_hot)
+     - 2.29 dB (ff_hot)
      - schematic
      - trimarray
      - met
@@ -438,7 +438,7 @@ The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI 
      - real-number model centre frequency against the transistor run of the same bench, absolute error
      - at most 1 %
      - 0.00147 %
-     - 0.0071 % (ss_hot)
+     - 0.00715 % (ss_hot)
      - model
      - response
      - met
@@ -453,8 +453,8 @@ The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI 
    * - model_trim_mc
      - centre-band gain after the trim procedure, on the model, for every mismatch seed
      - -0.3 to 0.3 dB
-     - -0.0171 to -0.00247 dB (20 samples)
-     - -0.0171 dB (tt sample 7)
+     - -0.0165 to -0.00147 dB (20 samples)
+     - -0.0165 dB (tt sample 13)
      - model
      - modeltrim
      - met
@@ -514,11 +514,75 @@ The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI 
      - routed logic
      - flow
      - met
+   * - wide_f0
+     - centre frequency of the wide setting, geometric centre of the -3 dB band fitted from one transient, transistors
+     - 196 to 204 kHz
+     -
+     -
+     -
+     - wide
+     - pending
+   * - wide_bw
+     - -3 dB bandwidth of the wide setting, transistors
+     - 95 to 105 kHz
+     -
+     -
+     -
+     - wide
+     - pending
+   * - wide_gain_trimmed
+     - centre-band gain of the wide setting with the code picked in the narrow setting at 3.3 V and 27 C and held at this corner, transistors
+     - -0.3 to 0.3 dB
+     -
+     -
+     -
+     - wide
+     - pending
+   * - wide_att50
+     - attenuation of the wide setting at 50 kHz below its centre-band gain, transistors
+     - at least 28 dB
+     -
+     -
+     -
+     - wide
+     - pending
+   * - wide_att800
+     - attenuation of the wide setting at 800 kHz below its centre-band gain, transistors
+     - at least 28 dB
+     -
+     -
+     -
+     - wide
+     - pending
+   * - wide_thd
+     - THD of the wide setting at 1.6 Vpp differential output and 200 kHz, transistors
+     - at most -60 dB
+     -
+     -
+     -
+     - widethd
+     - pending
+   * - wide_dr
+     - dynamic range of the wide setting at 85 C: 1.6 Vpp differential sine over estimated output noise to 2 MHz (kT/C and OTA .noise), estimate
+     - at least 68 dB
+     -
+     -
+     -
+     - noise
+     - pending
+   * - wide_power
+     - supply power of the wide setting averaged over its response transient, transistors
+     - at most 6 mW
+     -
+     -
+     -
+     - wide
+     - pending
    * - clock_gap
      - least non-overlap gap between phi1 and phi2
      - 2 to 8 ns
-     - 4.12 ns
-     - 3.46 ns (ff_hot)
+     - 3.96 ns
+     - 3.33 ns (ff_hot)
      - schematic
      - clkgen
      - met
@@ -526,7 +590,7 @@ The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI 
      - least lead of an early phase on its falling edge
      - at least 2 ns
      - 2.83 ns
-     - 2.39 ns (ff_hot)
+     - 2.38 ns (ff_hot)
      - schematic
      - clkgen
      - met
@@ -541,16 +605,16 @@ The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI 
    * - clock_early_rise
      - an early phase never rises before its late phase
      - at most 0 ns
-     - -0.117 ns
-     - -0.102 ns (ff_hot)
+     - -0.113 ns
+     - -0.0993 ns (ff_hot)
      - schematic
      - clkgen
      - met
    * - clock_window
      - least settling window a phase
      - at least 105 ns
-     - 117.47 ns
-     - 114.23 ns (ss_hot)
+     - 117.58 ns
+     - 114.38 ns (ss_hot)
      - schematic
      - clkgen
      - met
@@ -573,8 +637,8 @@ The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI 
    * - shifter_low
      - highest level-shifter output for a logic zero, share of VDD
      - at most 10 %
-     - 2.67e-07 %
-     - 2.98e-05 % (ss_hot)
+     - 1.72e-07 %
+     - 2.15e-05 % (ss_hot)
      - schematic
      - trimarray
      - met
@@ -646,15 +710,15 @@ The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI 
      - centre frequency of the check fit (one numerator tap and a ramp more) of the same record against the fit that the bench reports
      - at most 0.1 %
      - 0.00336 %
-     - 0.0107 % (ss_cold)
+     - 0.00336 % (tt)
      - schematic, INT1 extracted
      - response
      - met
    * - fit_gain_spread
      - gain at 200 kHz of the check fit (one numerator tap and a ramp more) of the same record against the fit that the bench reports
      - at most 0.05 dB
-     - 0.00307 dB
-     - 0.0102 dB (ss_cold)
+     - 0.00306 dB
+     - 0.00306 dB (tt)
      - schematic, INT1 extracted
      - response
      - met
@@ -662,7 +726,7 @@ The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI 
      - least differential DC gain of every OTA in each phase at zero differential output
      - at least 80 dB
      - 106.5 dB
-     - 98.05 dB (ss_hot)
+     - 98.04 dB (ss_hot)
      - schematic
      - stability
      - met
@@ -722,6 +786,46 @@ The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI 
      - schematic
      - startup
      - met
+   * - vcm_start_1us
+     - vcm minus VDD/2 20 us after a 1 us supply ramp, unloaded, so that only the error amplifier's own offset remains and a vcm latched at a rail fails; the same band as vcm_shift
+     - -5 to 5 mV
+     - -0.291 mV
+     - -0.64 mV (ss_cold)
+     - schematic
+     - startup
+     - met
+   * - vcm_start_1ms
+     - vcm minus VDD/2 20 us after a 1 ms supply ramp, unloaded
+     - -5 to 5 mV
+     - -0.291 mV
+     - -0.64 mV (ss_cold)
+     - schematic
+     - startup
+     - met
+   * - vcmi_start_1us
+     - summing-node level vcmi 20 us after a 1 us supply ramp, within 0.2 V of its designed 1.2 V, so that a replica or follower latched toward a rail fails
+     - 1 to 1.4 V
+     - 1.18 V
+     - 1.28 V (ss_hot)
+     - schematic
+     - startup
+     - met
+   * - vcmi_start_1ms
+     - summing-node level vcmi 20 us after a 1 ms supply ramp, within 0.2 V of its designed 1.2 V
+     - 1 to 1.4 V
+     - 1.18 V
+     - 1.28 V (ss_hot)
+     - schematic
+     - startup
+     - met
+   * - vcm_loop_pm
+     - phase margin of the loop that holds vcm to its divider (error amplifier and class-AB followers), from the closed-loop response to a signal at the divider
+     - at least 60 deg
+     - 83.9 deg
+     - 83.59 deg (ss_cold)
+     - schematic
+     - startup
+     - met
    * - step_slew
      - longest slewing time of any OTA in its transfer phase after a 0.4 V output step
      - at most 30 ns
@@ -749,10 +853,42 @@ The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI 
    * - model_untrimmed_mc
      - untrimmed centre-band gain of the model at code 15 over the mismatch seeds, inside the range that the trim array covers
      - -2 to 2 dB
-     - -0.0171 to -0.00247 dB (20 samples)
-     - -0.0171 dB (tt sample 7)
+     - -0.0165 to -0.00147 dB (20 samples)
+     - -0.0165 dB (tt sample 13)
      - model
      - modeltrim
+     - met
+   * - model_f0_mc
+     - real-number model centre frequency against the transistor run of the same mismatch sample, every capacitor at the kit's draw of that run, absolute error
+     - at most 1 %
+     - 0.000769 to 0.00571 % (3 samples)
+     - 0.00571 % (tt sample 3)
+     - model
+     - response
+     - met
+   * - trim_shift_pick
+     - untrimmed gain at the trim point with ten trim-array units added beside each input branch of INT1 as a stimulus of the bench, transistors
+     - at least 1 dB
+     - 1.45 dB
+     - 1.45 dB (tt)
+     - schematic, INT1 extracted
+     - trim
+     - met
+   * - trim_shift_code
+     - codes by which the trim procedure lowers the code from 15 under the shifted stimulus, transistors
+     - at least 3
+     - 10
+     - 10 (tt)
+     - schematic, INT1 extracted
+     - trim
+     - met
+   * - trim_shift_gain
+     - centre-band gain under the shifted stimulus with the code that the trim procedure picked, transistors
+     - -0.3 to 0.3 dB
+     - -0.0627 dB
+     - -0.0627 dB (tt)
+     - schematic, INT1 extracted
+     - trim
      - met
 
 6.2 Drawn INT1
@@ -761,7 +897,7 @@ The figures below were printed by ``signoff run signoff/parlad.toml`` in the CI 
 The drawn INT1 has its own configuration, ``signoff/int1.toml``, which also
 requires zero DRC errors and an LVS match. Both passed in the same run.
 
-The figures below were printed by ``signoff run signoff/int1.toml`` in the CI rehearsal of commit d2ba1e2.
+The figures below were printed by ``signoff run signoff/int1.toml`` in the CI rehearsal of commit 5fe3a66.
 
 .. list-table::
    :header-rows: 1
@@ -788,16 +924,43 @@ The figures below were printed by ``signoff run signoff/int1.toml`` in the CI re
 -------------
 
 A row that is not met stands in ``signoff/pending`` and is still run and
-printed. In the run of section 6.1 every row was met, and the list is
-empty. The stretch row dr_stretch is printed unmet (section 14) and gates
-nothing.
+printed. In the run of section 6.1 every row of the narrow setting was met;
+the eight rows of the wide setting stand open until that setting is built.
+The list also holds two rows of the project's own, on the cost of a
+whole-filter transient and its stops (section 14). The stretch row
+dr_stretch is printed unmet (section 14) and gates nothing.
+
+The rows below stand in ``signoff/pending`` with the reasons given there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Row
+     - Reason
+   * - wide_f0
+     - the wide setting is built by its own issue
+   * - wide_bw
+     - the wide setting is built by its own issue
+   * - wide_gain_trimmed
+     - the wide setting is built by its own issue
+   * - wide_att50
+     - the wide setting is built by its own issue
+   * - wide_att800
+     - the wide setting is built by its own issue
+   * - wide_thd
+     - the wide setting is built by its own issue
+   * - wide_dr
+     - the wide setting is built by its own issue
+   * - wide_power
+     - the wide setting is built by its own issue
 
 6.4 Supply power at every corner
 --------------------------------
 
 The specification bounds power at tt only. The response testbench prints the
 average supply power (VDD and vddd) over its fitted record at every corner.
-The figures below come from the CI rehearsal of commit d2ba1e2, and only the
+The figures below come from the CI rehearsal of commit 5fe3a66, and only the
 one at tt is judged.
 
 .. list-table::
@@ -829,15 +992,19 @@ one at tt is judged.
 The response is fitted from one transient of the whole filter per corner,
 driven by eleven tones from 100 to 400 kHz of 20 mV a side. The fit has the
 filter's own structure (its two pole pairs started from the design, a slow
-real mode and a constant) over 72 samples from 5.5 us, and a check fit with
-one more numerator tap and a ramp gives the spread rows of section 6. The
-centre frequency is the geometric centre of the -3 dB band of the fit.
+real mode and a constant) over 72 samples from 5.5 us, each read 1.5 ns
+before the falling edge of p1e, and a check fit with one more numerator tap
+and a ramp gives the spread rows of section 6. The centre frequency is the
+geometric centre of the -3 dB band of the fit. The largest sample of the
+fit's residual is printed at every corner (fit_residual_peak_uv): 0.16 to
+0.49 uV over the corners and 0.84 to 0.98 uV on the mismatch samples in the
+run of section 6.1.
 
 .. figure:: img/response.png
    :width: 100%
 
    Fitted magnitude response at code 15 at the four corners (response
-   testbench, CI rehearsal of commit d2ba1e2, records refitted by
+   testbench, CI rehearsal of commit 5fe3a66, records refitted by
    ``doc/plots.py`` with the fit of ``parlad.post``). The triangles mark
    28 dB below the centre-band gain at tt at 100 and 400 kHz. The corners
    differ by about 0.08 dB in the passband.
@@ -847,24 +1014,37 @@ centre frequency is the geometric centre of the -3 dB band of the fit.
 
 The trim procedure measures the centre-band gain at code 15 at 3.3 V and
 27 C, with the process and mismatch of the part, and picks the code that
-brings it closest to 0 dB. The code is then held at the corner. The figure
-below shows the gain change of the trim array against its code.
+brings it closest to 0 dB. The gain is read from a 200 kHz tone over 64
+samples from 6.0 us to 22 us, fitted together with the free response of
+both band-edge pole pairs, which are freed from the setting's design poles,
+so that a centre moved by 2% still reads within 0.02 dB. The pick takes the
+gain to follow C0 + code, with C0 the 38 units of the input branch plus the
+wiring drawn beside it (1.47 units). A gain error may scale the whole gain
+or come from capacitance beside the input branch, and the two causes call
+for different codes. When the pick moves the code, both codes are read at
+the trim point side by side, and the code is picked again from the reading
+farther from code 15; a code already read is not run again. The code is
+then held at the corner. The figure below shows the gain change of the trim
+array against its code.
 
 .. figure:: img/trim.png
    :width: 100%
 
    Gain change from code 15 and step between adjacent codes (trimarray
-   testbench, CI rehearsal of commit d2ba1e2). The testbench drives the code
+   testbench, CI rehearsal of commit 5fe3a66). The testbench drives the code
    through the level shifters and prints only the change at codes 0 and 31
    and the largest and smallest step, which are plotted over the designed
    curve. The four corners agree within 0.001 dB.
 
 The untrimmed spread and the codes picked in the CI rehearsal of commit
-d2ba1e2 are given in the table below, on transistors with INT1 extracted.
+5fe3a66 are given in the table below, on transistors with INT1 extracted.
 The untrimmed gain at the corner comes from the response testbench and the
 untrimmed gain at the trim point from the trim testbench. Where the code
 stays 15 at the trim point itself (tt and its samples), the pick run is the
-trimmed figure and no hold run follows.
+trimmed figure and no hold run follows. The last line is the trim
+testbench's shifted case at tt: ten units of the trim array added beside
+each input branch of INT1, a stimulus of the testbench and not a part of
+the product.
 
 .. list-table::
    :header-rows: 1
@@ -877,43 +1057,48 @@ trimmed figure and no hold run follows.
      - Trimmed, at the corner
    * - tt
      - +0.010 dB
-     - +0.010 dB
+     - +0.009 dB
      - 15
-     - +0.010 dB
+     - +0.009 dB
    * - tt sample 1
      - +0.005 dB
-     - +0.010 dB
+     - +0.009 dB
      - 15
-     - +0.010 dB
+     - +0.009 dB
    * - tt sample 2
      - +0.008 dB
-     - +0.011 dB
+     - +0.006 dB
      - 15
-     - +0.011 dB
+     - +0.006 dB
    * - tt sample 3
      - +0.004 dB
-     - +0.013 dB
+     - +0.010 dB
      - 15
-     - +0.013 dB
+     - +0.010 dB
    * - ss_cold
-     - -0.025 dB
+     - -0.031 dB
      - -0.026 dB
      - 15
-     - -0.025 dB
+     - -0.026 dB
    * - ss_hot
-     - -0.020 dB
+     - -0.021 dB
      - -0.026 dB
      - 15
      - -0.018 dB
    * - ff_hot
      - +0.054 dB
-     - +0.057 dB
+     - +0.053 dB
      - 15
-     - +0.060 dB
+     - +0.056 dB
+   * - tt, shifted case
+     -
+     - +1.453 dB
+     - 5 (codes 7 and 5 read)
+     - -0.063 dB
 
-The untrimmed gain therefore spans -0.025 to +0.054 dB over the corners and
+The untrimmed gain therefore spans -0.031 to +0.054 dB over the corners and
 +0.004 to +0.008 dB over the three mismatch samples on transistors. On the
-model, over 20 mismatch seeds at tt, it spans -0.017 to -0.002 dB and the
+model, over 20 mismatch seeds at tt, it spans -0.016 to -0.001 dB and the
 trim keeps code 15 for every seed (section 12). Both are far inside the
 -2.89 to +2.29 dB that the trim array covers.
 
@@ -930,7 +1115,7 @@ fitted from the record, and the harmonics up to 1.8 MHz are summed.
    :width: 100%
 
    Differential output over the reading window and the levels of its
-   harmonics at tt (THD testbench, CI rehearsal of commit d2ba1e2, read again
+   harmonics at tt (THD testbench, CI rehearsal of commit 5fe3a66, read again
    by ``doc/plots.py`` with the functions of ``parlad.post``).
 
 Long spectra and THD against amplitude run on the real-number model as
@@ -946,7 +1131,10 @@ of every sampling capacitor times its noise gain to the output, plus the OTA
 noise from ``.noise`` of each integrator in each phase, integrated to 2 MHz.
 The dynamic range is a 1.6 Vpp differential sine over that noise. The
 estimate at 85 C at each corner is given below (noise testbench, CI
-rehearsal of commit d2ba1e2).
+rehearsal of commit 5fe3a66). Each OTA's charge in each phase is injected
+once, with its signs and delays on every capacitor of its summing node, and
+the mean of its squared response is taken over 0 to fs/2, so charges of one
+OTA sample on several capacitors add as amplitudes and not as powers.
 
 .. list-table::
    :header-rows: 1
@@ -960,22 +1148,22 @@ rehearsal of commit d2ba1e2).
      - Dynamic range
    * - tt
      - 143.8 uV
-     - 138.7 uV
-     - 199.9 uV
+     - 118.7 uV
+     - 186.5 uV
      - 154.8 pF
-     - 69.04 dB
+     - 69.64 dB
    * - ss_cold, ss_hot
      - 137.1 uV
-     - 138.0 uV
-     - 194.5 uV
+     - 118.0 uV
+     - 180.9 uV
      - 170.3 pF
-     - 69.27 dB
+     - 69.90 dB
    * - ff_hot
      - 151.6 uV
-     - 139.7 uV
-     - 206.2 uV
+     - 119.6 uV
+     - 193.1 uV
      - 139.3 pF
-     - 68.77 dB
+     - 69.34 dB
 
 The capacitance follows the kit's cap_cmim corner. ss_cold and ss_hot give
 the same figures because the noise testbench runs both at 85 C with the same
@@ -998,7 +1186,7 @@ are merged, from 346 in Magic's netlist, and 1332 wiring capacitors.
 .. figure:: img/int1_layout.png
    :width: 100%
 
-   INT1 as drawn by ``make layout`` in the CI rehearsal of commit d2ba1e2,
+   INT1 as drawn by ``make layout`` in the CI rehearsal of commit 5fe3a66,
    rendered with the kit's layer properties.
 
 12. Real-number model
@@ -1016,12 +1204,14 @@ networks of their transfer phases at the same corner, with the corner's
 mismatch sample.
 
 The response testbench runs the model after the transistors on the same
-eleven tones and fits it with the same code. The trim testbench on the
-model (``modeltrim``) draws every capacitor unit from the kit's cap_cmim
-matching for its drawn size (1% over the square root of the area in um2,
-0.18% for the 50 fF unit and 0.47% for the 7.00 fF LSB), picks the code at
-3.3 V and 27 C with the procedure of the transistor trim and holds it at
-the corner. The figures of the model are listed below.
+eleven tones and fits it with the same code. In both testbenches every
+capacitor unit of the model takes the value that the kit draws for it on
+the run's header, read from a run of the response deck's own netlist with
+its analysis taken out, so that at a mismatch sample or seed the model and
+the transistors hold the same capacitors. The trim testbench on the model
+(``modeltrim``) picks the code at 3.3 V and 27 C with the procedure of the
+transistor trim and holds it at the corner. The figures of the model are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1041,7 +1231,7 @@ the corner. The figures of the model are listed below.
      - -0.009 dB
    * - ss_cold
      - 200.16 kHz
-     - 0.0001%
+     - 0.0064%
      - 15
      - -0.052 dB
      - -0.052 dB
@@ -1058,17 +1248,17 @@ the corner. The figures of the model are listed below.
      - +0.043 dB
      - +0.043 dB
    * - tt, 20 seeds
-     - 200.14 to 200.21 kHz
-     - 0.0010 to 0.0031% (3 samples)
+     - 200.15 to 200.21 kHz
+     - 0.0008 to 0.0057% (3 samples)
      - 15
-     - -0.017 to -0.002 dB
-     - -0.017 to -0.002 dB
+     - -0.016 to -0.001 dB
+     - -0.016 to -0.001 dB
 
 The f0 error is read by the response testbench against the transistor run
 of the same corner or sample (row model_f0). The model's centre frequency at
 a corner, 20 seeds and the trim columns come from ``modeltrim`` (rows
 model_trim, model_trim_mc, model_untrimmed and model_untrimmed_mc), all from
-the CI rehearsal of commit d2ba1e2. The model's own run takes 6 to 15 s of
+the CI rehearsal of commit 5fe3a66. The model's own run takes 6 to 15 s of
 CPU in the response testbench, and a ``modeltrim`` run 10 to 27 s.
 
 The model is linear apart from its swing limit, so its long records show
@@ -1125,19 +1315,19 @@ RTL only. The figures are listed below.
      -
      - at most 0
 
-The register synthesises to 29 cells with 10 flip-flops. The flow took 58 s
+The register synthesises to 29 cells with 10 flip-flops. The flow took 53 s
 of wall time on two cores, and the logic testbench and reset test of
 section 4 reported no failure and no unknown output (rows logic_bench and
-logic_reset), all in the CI rehearsal of commit d2ba1e2.
+logic_reset), all in the CI rehearsal of commit 5fe3a66.
 
 14. Known limitations
 =====================
 
 The limitations below are known.
 
-- The dynamic range of 68.8 dB at ff_hot is an estimate, and it misses the
+- The dynamic range of 69.3 dB at ff_hot is an estimate, and it misses the
   stretch goal of 72 dB. By the estimate of section 10, kT/C and OTA noise
-  would both have to fall by about 3 dB, which takes about twice the
+  would both have to fall by about 2.7 dB, which takes nearly twice the
   capacitance and twice the OTA current, beyond the 6 mW of the power row.
 - The supply power is 7.42 mW at ff_hot. Only the typical figure is bounded.
 - On the three mismatch samples VCM sits -6.6, -3.7 and -10.9 mV from VDD/2 (the
@@ -1154,10 +1344,18 @@ The limitations below are known.
   up, at a swing of about 1.64 Vpp. A THD figure near -70 dB moved by more
   than 15 dB with the solver's tolerances (``doc/failures``), so THD
   figures below about -75 dB are set by the simulator as much as by the
-  circuit.
+  circuit. Since every record is read 1.5 ns ahead of the phase edge, the
+  worst corner reads -81.2 dB (ss_cold) where -76.6 dB (ss_hot) was read
+  0.5 ns ahead.
 - One whole-filter transient in four to six stops with "timestep too
-  small" in its first attempt, a few nanoseconds after a clock edge, and runs
-  again with a changed pivot threshold. The cause has not been found.
+  small" a few nanoseconds after a clock edge (six stops in 27 transients in
+  the run of section 6.1), and runs again from the start with other step
+  control. The cause is the simulator's: a Newton solve that fails once is
+  not recovered, because the kit's OSDI devices start the next, shorter step
+  from the failed iterate. Each bench prints its stops.
+- A whole-filter transient takes 520 to 840 s of CPU when it does not stop,
+  as much as at commit 728a0a9; five attempts at a cheaper one failed
+  (``doc/failures``).
 - The model is linear apart from its swing limit, and the register's reset
   test runs on its RTL only, not on the routed netlist.
 - The second bandwidth setting of the specification is not designed.

@@ -697,3 +697,166 @@ scratch runs named in the failure notes.
        code.
      - Fault logic_reset_code, which row logic_bench must catch; row
        logic_reset for unknown outputs.
+
+12. Honest figures and the cost of a transient
+==============================================
+
+The findings T1 to T12 and W5 of the design review's newest section, taken
+with the first step of plan section 8. Figures marked "by hand" come from
+``signoff sim`` runs of one bench at one corner on commits b08a250 to
+f0f711c, or from the scratch runs named in the failure notes; the others
+from the CI rehearsal of commit 5fe3a66.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - The trim reading fitted the free modes at the designed poles: on the
+       ideal filter with the centre moved by -2% and +2% it read 0.21 dB
+       low and 0.13 dB high, one code off.
+     - The reading fits both band-edge pole pairs, started from the
+       setting's design poles, and fails when a pair lands more than 5% in
+       frequency or 0.01 in radius from its start. Freed poles need a record
+       to 22 us (64 samples from 6.0 us), against 14 us before (failure note
+       "Trim reading with free poles, and a pick that fell short",
+       section 1).
+     - Tests test_tone_gain_with_centre_moved and ..._and_noise (-2% and
+       +2%, within 0.02 dB, right code), test_tone_gain_of_wide_setting
+       and test_wide_record_read_at_narrow_poles_fails. R2 stays a listed
+       miss on its 14 us record.
+   * - T2
+     - The pick took the gain to follow 38 + code, while the drawn input
+       branch carries 10.3 fF of wiring (1.47 units): +1.912 dB picked code
+       5 where 4 is right.
+     - The pick uses the effective C0, 38 units plus the wiring over the
+       unit.
+     - Tests test_pick_with_wiring (+1.912 dB gives code 4),
+       test_effective_c0_holds_the_wiring and test_pick_catches_doubled_c0.
+   * - T3
+     - The trim on transistors never left code 15, so the procedure was
+       never shown moving a real filter.
+     - Bench ``shifted`` at tt: ten trim-array units added beside each input
+       branch of INT1 in a copy of the cells (a stimulus of the bench, not a
+       product switch). The first pick under-corrects a capacitance beside
+       the branch, so the procedure reads the codes of both causes side by
+       side and picks again (failure note "Trim reading with free poles, and
+       a pick that fell short", section 2).
+     - Rows trim_shift_pick, trim_shift_code and trim_shift_gain at tt.
+       By hand (f0f711c's procedure): pick +1.453 dB, codes 7 and 5 read,
+       code 5 held at -0.063 dB, two rounds, three transients.
+       In the CI rehearsal: +1.453 dB, code 5 (10 codes down), -0.063 dB
+       held; one of its three transients stopped once.
+   * - T4
+     - The model ran a transistor mismatch sample without the kit's
+       capacitor draw of that sample.
+     - The model reads every cap_cmim's drawn value from a run of the
+       response deck's own netlist on the sample's header (failure note
+       "The kit's capacitor draw could not be read from a deck of its
+       own").
+     - Row model_f0_mc at the three samples; tests test_draw_run_reads_the_kits_own_draw
+       and test_drawn_values_reach_their_branch. In the CI rehearsal: 0.0008 to 0.0057%.
+   * - T5
+     - The model's capacitor reader dropped a cap_cmim line written l= before
+       w= or with m=, without an error.
+     - Any parameter order is read; a line not wholly read, or one with m=,
+       fails.
+     - Tests test_cap_line_any_order, test_reordered_line_reads_the_same_count,
+       test_multiplied_line_fails and test_cap_line_not_read_whole_fails.
+   * - T6
+     - The noise estimate added one OTA sample's charges on several
+       capacitors as independent powers and gave the damping capacitor's
+       charge the wrong share and sign.
+     - One correlated injection per OTA and phase (island charge with signs
+       and delays) through the z-domain model, the mean of its squared
+       response over 0 to fs/2.
+     - Tests test_island_charge_known_answer,
+       test_two_integrators_known_answer and
+       test_two_integrators_catch_swapped_sign_and_factor_two; rows dr and
+       dr_stretch rerun. In the CI rehearsal dr reads 69.34 to 69.90 dB
+       (least at ff_hot, 85 C), and dr_stretch stays unmet (at least 72 dB).
+   * - T7
+     - The clock gap was read on p1 and p2 only, while the complement lines
+       go through one inverter more.
+     - The clkgen bench loads each of the eight lines with its own gate area
+       and wire and reads the gap over true, complement and early lines.
+     - Row clock_gap over all eight lines, 16 gaps a corner. By hand at tt:
+       3.963 ns. In the CI
+       rehearsal: 3.33 ns (ff_hot) to 5.95 ns.
+   * - T8
+     - The start-up rows judged the reference current alone; a vcm latched
+       at a rail after the 1 ms ramp passed.
+     - Band rows on vcm - VDD/2 and on vcmi after both ramps, and the phase
+       margin of the VCM loop.
+     - Rows vcm_start_1us, vcm_start_1ms, vcmi_start_1us, vcmi_start_1ms and
+       vcm_loop_pm at every corner. By hand at tt: -0.29 mV, 1.178 V,
+       83.9 deg. In the CI
+       rehearsal: vcm -0.64 to +0.31 mV, vcmi 1.178 to 1.276 V, VCM loop
+       83.6 to 84.1 deg.
+   * - T9
+     - The stability decks tied ideal sampling capacitors to the summing
+       node, without the switches' R_on and the wire estimates.
+     - Each OTA sits in its integrator's own network in each phase,
+       transmission gates held on or off as in that phase and wire
+       estimates added, read from the integrator netlist; the swing runs
+       must reach +-0.8 V.
+     - Rows pm_dm, pm_cm, pm_boost rerun. By hand at tt: 84.11, 85.43,
+       77.44 deg. In the CI rehearsal: least 83.73, 84.99 and 76.34 deg over the
+       corners.
+   * - T10
+     - The flow's DRC report reader counted only lines that start with
+       'violation type:'.
+     - Leading space is allowed, and any line that is neither a violation
+       nor its continuation fails.
+     - Tests test_violations_indented_report, test_violations_garbled_report
+       and test_violations_broken_entries on reports in ``tests/cases``.
+   * - T11
+     - The ss_cold response record held one sample about 12 uV off the fit,
+       at 16.65 us.
+     - Found by recording every node from 16.4 to 17.4 us: nothing happens
+       in the circuit; each sample was read 0.5 ns before p1e's crossing,
+       where p1e has started to fall at 3.0 V, and took a share of its
+       feedthrough that depended on where the solver placed its points.
+       Every record is now read 1.5 ns ahead (failure note "Disturbance in
+       the ss_cold response record").
+     - fit_residual_peak_uv printed at every corner. Read again from the
+       same ss_cold record by hand: 11.97 uV to 0.157 uV, fit spreads
+       0.0106% and 0.0101 dB to 0.0024% and 0.0024 dB. In the CI rehearsal: 0.16 to 0.49 uV
+       over the corners, 0.84 to 0.98 uV on the mismatch samples.
+   * - T12
+     - A whole-filter transient took 550 to 970 s of CPU, one in four to six
+       stopped with "timestep too small" at a clock edge, and CI could not
+       take a second setting or more drawn integrators.
+     - Measured first (failure note "Cost of a whole-filter transient and
+       the stop at a clock edge"): 358 timepoints a clock period, 27%
+       rejected, 84% of the time in device evaluation, five bursts of steps
+       after each clock edge. The stop is a Newton solve that fails once and
+       is not recovered, since the kit's OSDI devices start the next, shorter
+       step from the failed iterate. Five attempts at a cheaper transient
+       failed (larger step, looser truncation, lighter clock buffers, a clock
+       without breakpoints, trapezoidal integration). The trim bench runs its
+       independent transients side by side.
+     - Not met. In the CI rehearsal of 5fe3a66: 27 whole-filter transients,
+       21,508 s of CPU, six stops (the THD at ss_cold twice, the trim at
+       ss_cold and on tt samples 2 and 3, the shifted case once), CI
+       4064 s with ``make speed`` beside its last 17 minutes. The shifted
+       case then ran as a bench of its own, which sign-off starts after
+       every bench of a locked row; it now runs in the trim bench at tt.
+       Open rows speed:cpu_ratio and speed:stops.
+   * - W5
+     - The 0.6 CPU gate compared only the tt response run.
+     - ``make speed`` runs the tt response, the THD at tt, ss_hot and
+       ss_cold and the trim reading of 728a0a9 and of this commit side by
+       side in one batch, and prints each cpu_s, the ratio and every
+       figure against its precision.
+     - ``make speed`` on commit 91bb3d6 against 728a0a9 in one batch on the
+       rehearsal machine: response at tt 850 against 853 s (1.003), THD at
+       tt 1.002, ss_hot 0.988 and ss_cold 1.000 (two stops in both commits,
+       at the same points), trim reading 1.442 (record from 14 to 22 us);
+       1.048 in all. Every figure within its precision; the largest move is
+       0.06 of it, the trim reading at tt (+0.0097 dB read at the designed
+       poles over 14 us, +0.0091 dB with free poles over 22 us).

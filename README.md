@@ -49,62 +49,81 @@ Every row of the specification is judged by `signoff run
 signoff/parlad.toml` at tt, ss_cold, ss_hot and ff_hot, with INT1 simulated
 as the extraction of its layout (fingers merged), and INT1 alone by `signoff
 run signoff/int1.toml`. The figures below were printed by the benches of
-that command in the CI rehearsal of commit d2ba1e2 on a fresh clone
-(`.ci/run`, 2704 s), at tt unless stated. It ended SIGNOFF PASS for both
-configurations, with 60 of 60 spec items and four planted faults caught, and
-`signoff/pending` is empty. The view column says whether a figure comes
-from the transistors (schematic, with INT1 extracted), the real-number model
-or the register's RTL and routed layout. Noise is an estimate from kT/C and
-OTA .noise and is labelled so.
+that command in the CI rehearsal of commit 5fe3a66 on a fresh clone
+(`.ci/run`), at tt unless stated. It ended SIGNOFF PASS for int1 and SIGNOFF
+OPEN for parlad: 69 of 77 spec items met, the eight rows of the wide
+setting open in `signoff/pending` (the wide setting is built by its own
+issue), and all five planted faults caught (four in parlad, one in int1).
+The view column says whether a figure comes from the transistors
+(schematic, with INT1 extracted), the real-number model or the register's
+RTL and routed layout. Noise is an estimate from kT/C and OTA .noise and is
+labelled so.
 
 | row | figure | limit | view | bench |
 |---|---|---|---|---|
-| f0 | 200.17 kHz (ss_cold 200.16, ss_hot 200.14, ff_hot 200.18) | 196 to 204 kHz | transistors | response, each corner |
+| f0 | 200.17 kHz (ss_cold 200.15, ss_hot 200.14, ff_hot 200.18) | 196 to 204 kHz | transistors | response, each corner |
 | f0_mc | 200.17, 200.18 and 200.18 kHz (samples 1 to 3) | 196 to 204 kHz | transistors | response, tt mismatch samples |
-| main_typ, main | +0.010 dB untrimmed at code 15 (ss_cold -0.025, ss_hot -0.020, ff_hot +0.054) | -1 to 1 dB, -2 to 2 dB | transistors | response, each corner |
-| gain_trimmed | +0.010 dB (code 15 at every corner; ss_cold -0.025, ss_hot -0.018, ff_hot +0.060) | -0.3 to 0.3 dB | transistors | trim, each corner |
-| gain_trimmed_mc | +0.010, +0.011 and +0.013 dB (code 15 each) | -0.3 to 0.3 dB | transistors | trim, tt mismatch samples |
+| main_typ, main | +0.010 dB untrimmed at code 15 (ss_cold -0.031, ss_hot -0.021, ff_hot +0.054) | -1 to 1 dB, -2 to 2 dB | transistors | response, each corner |
+| gain_trimmed | +0.009 dB (code 15 at every corner; ss_cold -0.026, ss_hot -0.018, ff_hot +0.056) | -0.3 to 0.3 dB | transistors | trim, each corner |
+| gain_trimmed_mc | +0.009, +0.006 and +0.010 dB (code 15 each) | -0.3 to 0.3 dB | transistors | trim, tt mismatch samples |
 | att100, att400 | 31.07 dB, 31.81 dB (least 31.06 and 31.79 over the corners) | at least 28 dB | transistors | response, each corner |
-| thd | -85.6 dB over a window of 1.64 Vpp differential (ss_cold -82.3, ss_hot -76.6, ff_hot -86.2) | at most -60 dB | transistors | thd, each corner |
-| thd_mc | -85.3, -84.2 and -85.4 dB (samples 1 to 3) | at most -60 dB | transistors | thd, tt mismatch samples |
-| dr | 69.0 dB at 85 C (estimate: kT/C 144 uV, OTA 139 uV, 155 pF); least 68.8 dB at ff_hot | at least 68 dB | transistors, estimate | noise, each corner at 85 C |
-| pm_dm, pm_cm, pm_boost | 83.6, 85.4, 77.4 deg, least over five OTAs and both phases (least over the corners 83.1, 84.9, 76.4) | at least 60 deg | transistors | stability, each corner |
+| thd | -85.5 dB over a window of 1.64 Vpp differential (ss_cold -81.2, ss_hot -81.7, ff_hot -90.4) | at most -60 dB | transistors | thd, each corner |
+| thd_mc | -85.4, -84.0 and -85.2 dB (samples 1 to 3) | at most -60 dB | transistors | thd, tt mismatch samples |
+| dr | 69.3 to 69.9 dB at 85 C over the corners, least at ff_hot (estimate: kT/C and OTA noise with correlated charges) | at least 68 dB | transistors, estimate | noise, each corner at 85 C |
+| pm_dm, pm_cm, pm_boost | least over five OTAs, both phases and the corners 83.7, 85.0, 76.3 deg, each OTA in its integrator's own network with its switches | at least 60 deg | transistors | stability, each corner |
 | startup_1us, startup_1ms | 9.88 uA (ss_cold 7.56, ff_hot 12.93) | at least 1 uA | transistors | startup, each corner |
 | power | 5.20 mW | at most 6 mW | transistors | response, tt |
 | trim_low, trim_high, trim_step | -2.89 dB, +2.29 dB, 0.226 dB | at most -2 dB, at least 2 dB, at most 0.25 dB | transistors | trimarray, each corner |
-| model_f0 | 0.0015% (worst 0.0071% at ss_hot) | at most 1% | model against transistors | response, each corner |
-| model_trim, model_trim_mc | -0.009 dB at tt (ss_cold -0.052, ss_hot -0.053, ff_hot +0.043); -0.017 to -0.002 dB over 20 seeds, code 15 each | -0.3 to 0.3 dB | model | modeltrim, each corner and 20 seeds |
+| model_f0, model_f0_mc | 0.0015% (worst 0.0071% at ss_hot); 0.0008 to 0.0057% on the samples, with the kit's capacitor draw of each | at most 1% | model against transistors | response, each corner and sample |
+| model_trim, model_trim_mc | -0.053 to +0.043 dB over the corners; -0.016 to -0.001 dB over 20 seeds, code 15 each | -0.3 to 0.3 dB | model | modeltrim, each corner and 20 seeds |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | RTL in Icarus | logic, once |
 | flow_route, flow_setup/hold_slow/fast | 0 violations; setup 15.17 and 15.66 ns, hold 0.459 and 0.192 ns (slow, fast), 5% derate | 0, at least 0 ns | routed register | flow, once |
-| int1_settling (int1) | at most 218 ppm, at ss_hot | at most 2000 ppm | INT1 extracted | int1step, each corner |
+| int1_settling (int1) | at most 218 ppm, at ss_hot (11 to 218 ppm over the corners) | at most 2000 ppm | INT1 extracted | int1step, each corner |
+| trim_shift_pick, trim_shift_code, trim_shift_gain (project) | +1.453 dB with ten units beside each input branch; code 15 to 5; -0.063 dB held | at least 1 dB, at least 3 codes, -0.3 to 0.3 dB | transistors | trim, tt |
+| clock_gap, clock_lead_min/max, clock_window (project) | least gap 3.33 ns over the eight phase lines (ff_hot); lead 2.38 to 3.76 ns; window at least 114.4 ns | 2 to 8 ns, 2 to 4 ns, at least 105 ns | transistors | clkgen, each corner |
+| vcm_start, vcmi_start, vcm_loop_pm (project) | vcm -0.64 to +0.31 mV from VDD/2 and vcmi 1.178 to 1.276 V after both ramps; VCM loop 83.6 deg | within 5 mV, 1.0 to 1.4 V, at least 60 deg | transistors | startup, each corner |
 | step_slew, step_error (project) | 29.7 ns, 177 ppm at ss_cold | at most 30 ns, 2000 ppm | transistors | intstep, ss_cold |
-| dc_gain, dc_gain_swing (project) | 106.5, 106.2 dB (least 98.1 and 94.6 at ss_hot) | at least 80 dB | transistors | stability, each corner |
-| pair_saturation, tail_headroom (project) | 213, 436 mV (least 187, 358 mV at ss_cold) | at least 0, 300 mV | transistors | stability, each corner |
-| start_cm_out, start_cm_in (project) | 2.5, 11.2 mV (worst 5.1 mV at ss_cold, 17.3 mV at ff_hot) | at most 100 mV | transistors | response, each corner |
+| dc_gain, dc_gain_swing (project) | least 98.0 and 94.6 dB at ss_hot | at least 80 dB | transistors | stability, each corner |
+| pair_saturation, tail_headroom (project) | least 187 and 358 mV at ss_cold | at least 0, 300 mV | transistors | stability, each corner |
 | start_cm_in_record, trim_cm_in_start, thd_cm_in_start (project) | 30.1, 22.1, 12.3 mV (worst 82.8, 65.3, 18.5 mV) | at most 100 mV | transistors | response at 5.5 us, trim at 6.0 us, thd at 11.5 us |
 | vcm_shift, vcm_ripple (project) | -0.31 mV, 2.6 mV (worst -0.71 mV at ss_cold, 5.7 mV at ss_hot) | within 5 mV, at most 10 mV | transistors | response, each corner |
-| fit_f0_spread, fit_gain_spread (project) | 0.0034 %, 0.0031 dB (worst 0.011 %, 0.010 dB at ss_cold) | at most 0.1 %, 0.05 dB | transistors | response, each corner |
+| fit_f0_spread, fit_gain_spread (project) | 0.0034 %, 0.0031 dB (the worst over the corners) | at most 0.1 %, 0.05 dB | transistors | response, each corner |
 | iref_band, start_inject, bias_rail (project) | 9.88 uA, 0.00001 nA, 16.4 mV (worst 7.56 uA, 0.0023 nA, 17.8 mV) | 5 to 16 uA, at most 10 nA, at most 150 mV | transistors | startup, each corner |
-| model_untrimmed, model_untrimmed_mc (project) | -0.009 dB at tt, -0.053 to +0.043 dB over the corners, -0.017 to -0.002 dB over 20 seeds | -2 to 2 dB | model | modeltrim, each corner and 20 seeds |
 
 In every whole-filter bench INT1 is the extraction of its layout and every
 other block its schematic with estimated wire loads. The input branch of
 INT1 is drawn 10.3 fF short of its design value, because the extracted
 wiring beside it had raised the untrimmed gain by 0.23 dB
-(doc/failures/extracted-gain-and-fingers.md); the trim now keeps code 15
-at every corner and sample, and no hold run follows a pick at tt. On the
+(doc/failures/extracted-gain-and-fingers.md); the trim keeps code 15 at
+every corner and sample. The trim reading fits the band-edge pole pairs
+freely over a record to 22 us, and the bench at tt also trims a filter
+whose gain ten added units beside each input branch raise by 1.45 dB. On the
 three mismatch samples, where the row vcm_shift is not judged, VCM read
 -6.6, -3.7 and -10.9 mV from VDD/2, the offset of its error amplifier
-(doc/failures/vcm-shift.md).
+(doc/failures/vcm-shift.md). Every record of the whole filter is read 1.5 ns
+ahead of the p1e edge, and the largest sample of the response fit's residual
+is printed (fit_residual_peak_uv): 0.29 uV at tt, at most 0.98 uV over the
+corners and samples (doc/failures/response-disturbance-ss-cold.md).
 
-Each whole-filter transient took 550 to 970 s of CPU (printed as `cpu_s`;
-1501 s in all for the THD run at ss_cold with its two retries),
-and the whole CI run took 2704 s. Four runs stopped with "timestep too
-small", each at the clock pin, and completed when run again with other step
-control: three trim runs once and the THD run at ss_cold twice. THD
-below about -75 dB is not resolved by these records: the reading at ss_hot
-was -76.6 dB here and -86.1 dB in a hand run that differed only by the
-code-pin capacitors (doc/failures/thd-solver-tolerance.md).
+### Cost of the whole-filter transients
+
+`make test` prints the CPU and stops of every whole-filter transient after
+the sign-off logs. In the CI rehearsal of commit 5fe3a66 the 27 whole-filter
+transients (7 response, 7 THD, 10 trim readings and holds, 3 of the shifted
+trim case) took 21,508 s of CPU, 520 to 840 s for a transient that did not
+stop. Six stopped with "timestep too small" (the THD at ss_cold twice, the
+trim at ss_cold, on tt samples 2 and 3, and in the shifted case) and ran
+again from the start with other step control; the CPU of each stopped
+attempt is counted. That CI run took 4064 s, with `make speed` running
+beside its last 17 minutes. `make speed` on commit 91bb3d6 ran the tt
+response, the THD at tt, ss_hot and ss_cold and the trim reading of 728a0a9
+and 91bb3d6 side by side in one batch: 5228 against 5478 s of CPU, a ratio
+of 1.048 against the 0.6 that plan section 8.1 aims at (response and THD
+1.00, the same decks; the trim reading 1.44, its record now 22 us for the
+free poles), with every figure within its precision. The cause of the stops
+and five attempts at a cheaper transient are in
+doc/failures/transient-cost.md; the ratio and the stops stay open in
+`signoff/pending`.
 
 ## 3 Use
 

@@ -111,4 +111,19 @@ from the deck that `signoff sim` writes, on one thread each. The CPU ratio
 of a whole-filter transient therefore stays near 1.0 against 728a0a9,
 recorded with these five attempts. The wall time of the trim
 bench falls, since its pick run and its hold run at code 15 now run side by
-side. The figures of `make speed` for this commit are in the README.
+side. `make speed` on commit 91bb3d6 ran each deck of 728a0a9 and 91bb3d6 side by
+side in one batch on the rehearsal machine:
+
+| run              | 728a0a9 cpu_s | 91bb3d6 cpu_s | ratio | stops, both | timepoints, both       |
+|------------------|---------------|---------------|-------|-------------|------------------------|
+| response tt      | 850           | 853           | 1.003 | 0           | 33,817                 |
+| THD tt           | 786           | 787           | 1.002 | 0           | 28,566                 |
+| THD ss_hot       | 744           | 735           | 0.988 | 0           | 26,507                 |
+| THD ss_cold      | 2275          | 2275          | 1.000 | 2           | 44,392 (last attempt)  |
+| trim reading tt  | 574           | 828           | 1.442 | 0           | 20,183 and 31,649      |
+| all              | 5228          | 5478          | 1.048 |             |                        |
+
+The response and THD decks are the same in both commits and took the same
+timepoints and stops; the trim reading's record runs to 22 us in place of
+14 us for the free poles (finding T1). Every figure stayed within its
+precision.
