@@ -12,7 +12,6 @@ ATTEMPTS (largest step and pivot threshold), and its figures come from the
 first run that completes. Every attempt's CPU time is counted.
 """
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -132,11 +131,7 @@ def main(argv=None):
         print(f"usage: python3 -m parlad.filterbench {'|'.join(WAVES)}", file=sys.stderr)
         return 2
     name = argv[0]
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+    folder, header, netlist, vdd, vddd = spice.bench_inputs()
     try:
         given = supplies(deck(name, header, netlist, ATTEMPTS[0])).get("vdd")
         if given is None or not math.isclose(given, vdd, rel_tol=1e-6):

@@ -181,6 +181,48 @@ SLOW_RADIUS_LIMIT = 0.998
 SLOW_RADIUS_START = 0.98
 
 
+def levenberg_marquardt(residual, x, allowed, iterations, robust=False):
+    """Levenberg-Marquardt on the parameters x.
+
+    residual(x) returns the error vector first and whatever the caller keeps
+    with it; a trial step that allowed(x) refuses is not taken. With robust,
+    each damped step is a least-squares solve, for a normal matrix that may be
+    singular. Returns x, residual(x) and the sum of the squared errors.
+    """
+    found = residual(x)
+    cost = float(found[0] @ found[0])
+    damping = 1e-3
+    for _ in range(iterations):
+        error = found[0]
+        jacobian = np.empty((len(error), len(x)))
+        for k in range(len(x)):
+            step = np.zeros(len(x))
+            step[k] = 1e-7
+            jacobian[:, k] = (residual(x + step)[0] - error) / 1e-7
+        gradient = jacobian.T @ error
+        normal = jacobian.T @ jacobian
+        moved = False
+        while damping < 1e10:
+            if robust:
+                step = np.linalg.lstsq(normal + damping * np.diag(np.diag(normal) + 1e-30), -gradient,
+                                       rcond=None)[0]
+            else:
+                step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -gradient)
+            trial = x + step
+            if allowed(trial):
+                trial_found = residual(trial)
+                trial_cost = float(trial_found[0] @ trial_found[0])
+                if trial_cost < cost:
+                    x, found, cost = trial, trial_found, trial_cost
+                    damping = max(damping / 10, 1e-12)
+                    moved = True
+                    break
+            damping *= 10
+        if not moved or np.max(np.abs(step)) < 1e-12:
+            break
+    return x, found, cost
+
+
 def structured_fit(inputs, outputs, guess, taps=6, drift=0, slow=True, iterations=100):
     """Output-error fit y(n) = B/A u(n) + free response of A + c r^n + p(n).
 
@@ -222,34 +264,7 @@ def structured_fit(inputs, outputs, guess, taps=6, drift=0, slow=True, iteration
     if slow:
         x.append(SLOW_RADIUS_START)
     x = np.array(x, dtype=float)
-    error, solution, a = residual(x)
-    cost = float(error @ error)
-
-    # Levenberg-Marquardt on the pole radii and angles
-    damping = 1e-3
-    for _ in range(iterations):
-        jacobian = np.empty((count, len(x)))
-        for k in range(len(x)):
-            step = np.zeros(len(x))
-            step[k] = 1e-7
-            jacobian[:, k] = (residual(x + step)[0] - error) / 1e-7
-        gradient = jacobian.T @ error
-        normal = jacobian.T @ jacobian
-        moved = False
-        while damping < 1e10:
-            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -gradient)
-            trial = x + step
-            if allowed(trial):
-                trial_error, trial_solution, trial_a = residual(trial)
-                trial_cost = float(trial_error @ trial_error)
-                if trial_cost < cost:
-                    x, error, solution, a, cost = trial, trial_error, trial_solution, trial_a, trial_cost
-                    damping = max(damping / 10, 1e-12)
-                    moved = True
-                    break
-            damping *= 10
-        if not moved or np.max(np.abs(step)) < 1e-12:
-            break
+    x, (error, solution, a), cost = levenberg_marquardt(residual, x, allowed, iterations)
     b = solution[:taps + 1]
     if not (np.all(np.isfinite(b)) and np.all(np.isfinite(a))):
         raise MeasurementError("the response fit is not finite")

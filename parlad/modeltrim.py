@@ -9,7 +9,6 @@ OTA figures come from block runs with the sample's own mismatch at the trim
 point (3.3 V, 27 C, the corner's process and passives) and at the corner.
 The code is picked from the gain at the trim point and held at the corner.
 """
-import os
 import sys
 from pathlib import Path
 
@@ -56,11 +55,7 @@ def run(folder, header, netlist, vdd, vddd):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+        folder, header, netlist, vdd, vddd = spice.bench_inputs()
         figures = run(folder, header, netlist, vdd, vddd)
     except (KeyError, ValueError, ms.MeasurementError, spice.SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)

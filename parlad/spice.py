@@ -80,6 +80,13 @@ def defined_subckts(netlist):
     return {name.lower() for name in re.findall(r"(?mi)^\.subckt\s+(\S+)", Path(netlist).read_text())}
 
 
+def bench_inputs():
+    """Run folder, header text, cell netlist, VDD and vddd that sign-off gives a bench command."""
+    return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+            os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
+            float(os.environ.get("SIGNOFF_VDDD", "1.2")))
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -225,33 +225,7 @@ def free_pole_tone(samples, f, rate, poles, slow_radii=SLOW_RADII, iterations=20
     best = None
     for slow in slow_radii:
         x = np.array(start + [slow], dtype=float)
-        error, solution = residual(x)
-        cost = float(error @ error)
-        damping = 1e-3
-        for _ in range(iterations):
-            jacobian = np.empty((count, len(x)))
-            for k in range(len(x)):
-                step = np.zeros(len(x))
-                step[k] = 1e-7
-                jacobian[:, k] = (residual(x + step)[0] - error) / 1e-7
-            gradient = jacobian.T @ error
-            normal = jacobian.T @ jacobian
-            moved = False
-            while damping < 1e10:
-                step = np.linalg.lstsq(normal + damping * np.diag(np.diag(normal) + 1e-30), -gradient,
-                                       rcond=None)[0]
-                trial = x + step
-                if allowed(trial):
-                    trial_error, trial_solution = residual(trial)
-                    trial_cost = float(trial_error @ trial_error)
-                    if trial_cost < cost:
-                        x, error, solution, cost = trial, trial_error, trial_solution, trial_cost
-                        damping = max(damping / 10, 1e-12)
-                        moved = True
-                        break
-                damping *= 10
-            if not moved or np.max(np.abs(step)) < 1e-12:
-                break
+        x, (error, solution), cost = ms.levenberg_marquardt(residual, x, allowed, iterations, robust=True)
         if best is None or cost < best[0]:
             best = (cost, x, solution)
     cost, x, solution = best
@@ -468,11 +442,7 @@ def main(argv=None):
               "_VDDD, _CORNER and _SEED)", file=sys.stderr)
         return 2
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+        folder, header, netlist, vdd, vddd = spice.bench_inputs()
         shifted = os.environ.get("SIGNOFF_CORNER") == SHIFT_CORNER and not os.environ.get("SIGNOFF_SEED")
         figures = trim_figures(folder, header, netlist, vdd, vddd, shifted)
     except (KeyError, ValueError, ms.MeasurementError, spice.SimulationError) as error:
