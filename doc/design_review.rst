@@ -740,14 +740,14 @@ from the CI rehearsal of commit 5fe3a66.
    * - T3
      - The trim on transistors never left code 15, so the procedure was
        never shown moving a real filter.
-     - Bench ``shifted`` at tt: ten trim-array units added beside each input
-       branch of INT1 in a copy of the cells (a stimulus of the bench, not a
-       product switch). The first pick under-corrects a capacitance beside
+     - A shifted case in the trim bench at tt, beside its own pick: ten
+       trim-array units added beside each input branch of INT1 in a copy of
+       the cells (a stimulus of the bench, not a product switch). The first pick under-corrects a capacitance beside
        the branch, so the procedure reads the codes of both causes side by
        side and picks again (failure note "Trim reading with free poles, and
        a pick that fell short", section 2).
      - Rows trim_shift_pick, trim_shift_code and trim_shift_gain at tt.
-       By hand (f0f711c's procedure): pick +1.453 dB, codes 7 and 5 read,
+       By hand (b08a250's procedure): pick +1.453 dB, codes 7 and 5 read,
        code 5 held at -0.063 dB, two rounds, three transients.
        In the CI rehearsal: +1.453 dB, code 5 (10 codes down), -0.063 dB
        held; one of its three transients stopped once.
@@ -838,8 +838,11 @@ from the CI rehearsal of commit 5fe3a66.
        is not recovered, since the kit's OSDI devices start the next, shorter
        step from the failed iterate. Five attempts at a cheaper transient
        failed (larger step, looser truncation, lighter clock buffers, a clock
-       without breakpoints, trapezoidal integration). The trim bench runs its
-       independent transients side by side.
+       without breakpoints, trapezoidal integration); static blocks (12% of
+       the transistors) and shorter records were weighed and left, since the
+       bias block carries the kickback that two rows judge and the response
+       fit needs its 72 samples. The trim bench runs its independent
+       transients side by side.
      - Not met. In the CI rehearsal of 5fe3a66: 27 whole-filter transients,
        21,508 s of CPU, six stops (the THD at ss_cold twice, the trim at
        ss_cold and on tt samples 2 and 3, the shifted case once), CI

@@ -106,6 +106,27 @@ full swing, and an envelope that settles exactly needs 5 to 9 times the
 input. The harmonics would then be read on a moving envelope, so the THD
 record keeps its length.
 
+Two more levers of plan section 8.1 were weighed on figures, without a
+run of their own:
+
+- Static blocks. Of the 833 PSP transistors of the deck (read from
+  ngspice's expanded listing of the tt response deck), the bias block holds
+  68 and the five level shifters of the code 30, 12% of the devices, and
+  device evaluation takes 84% of the time, so leaving both out would save
+  at most about 10%. The bias block's outputs carry the kickback of every
+  switched capacitor onto vcm and vcmi, which rows vcm_ripple and
+  start_cm_in judge, so it stays a circuit in every whole-filter run.
+- Record length. The response record was read again from the ss_cold run of
+  commit b08a250 (read 1.5 ns ahead of p1e) with fewer samples from 5.5 us:
+  72 samples give f0 200.147 kHz and a check-fit spread of 0.0024%; 64
+  samples move f0 by +0.0017% with a spread of 0.016%; 56 samples a spread
+  of 0.098% and the gain by 0.003 dB; 48 samples move f0 by 0.026%, beyond
+  its 0.01%. The band-edge pairs need about half their 113-sample beat, so
+  the record keeps 72 samples. The THD record is set by the build-up of the
+  tone (failure note "THD bench read the distortion before the tone had
+  built up") and the trim record by the free poles (failure note "Trim
+  reading with free poles, and a pick that fell short").
+
 Attempts 4 and 5 were run on scratch copies of the deck at tt, made by hand
 from the deck that `signoff sim` writes, on one thread each. The CPU ratio
 of a whole-filter transient therefore stays near 1.0 against 728a0a9,
