@@ -848,8 +848,11 @@ from the CI rehearsal of commit 5fe3a66.
        ss_cold and on tt samples 2 and 3, the shifted case once), CI
        4064 s with ``make speed`` beside its last 17 minutes. The shifted
        case then ran as a bench of its own, which sign-off starts after
-       every bench of a locked row; it now runs in the trim bench at tt.
-       Open rows speed:cpu_ratio and speed:stops.
+       every bench of a locked row; it now runs in the trim bench at tt. The
+       CI rehearsal of b82036b printed the same figures and stops and took
+       3088 s (22,585 s of CPU in its whole-filter transients) against 45
+       minutes. Open rows speed:cpu_ratio, speed:stops and
+       speed:ci_wall_time.
    * - W5
      - The 0.6 CPU gate compared only the tt response run.
      - ``make speed`` runs the tt response, the THD at tt, ss_hot and

@@ -115,15 +115,20 @@ stop. Six stopped with "timestep too small" (the THD at ss_cold twice, the
 trim at ss_cold, on tt samples 2 and 3, and in the shifted case) and ran
 again from the start with other step control; the CPU of each stopped
 attempt is counted. That CI run took 4064 s, with `make speed` running
-beside its last 17 minutes. `make speed` on commit 91bb3d6 ran the tt
+beside its last 17 minutes. A second rehearsal on commit b82036b, where the
+shifted trim case runs inside the trim bench at tt so that it starts with
+the first benches, printed the same 77 spec items to the digit, the same
+verdicts and the same six stops, and took 3088 s on an otherwise idle
+machine (22,585 s of CPU in its whole-filter transients), against the 45
+minutes that plan section 8.1 sets. `make speed` on commit 91bb3d6 ran the tt
 response, the THD at tt, ss_hot and ss_cold and the trim reading of 728a0a9
 and 91bb3d6 side by side in one batch: 5228 against 5478 s of CPU, a ratio
 of 1.048 against the 0.6 that plan section 8.1 aims at (response and THD
 1.00, the same decks; the trim reading 1.44, its record now 22 us for the
 free poles), with every figure within its precision. The cause of the stops
 and five attempts at a cheaper transient are in
-doc/failures/transient-cost.md; the ratio and the stops stay open in
-`signoff/pending`.
+doc/failures/transient-cost.md; the ratio, the stops and the CI wall time
+stay open in `signoff/pending`.
 
 ## 3 Use
 

@@ -148,3 +148,14 @@ The response and THD decks are the same in both commits and took the same
 timepoints and stops; the trim reading's record runs to 22 us in place of
 14 us for the free poles (finding T1). Every figure stayed within its
 precision.
+
+## CI wall time
+
+The CI rehearsal of commit b82036b on a fresh clone took 3088 s on an
+otherwise idle machine. Its 27 whole-filter transients (7 response, 7 THD,
+10 trim readings and holds, 3 of the shifted trim case) took 22,585 s of
+CPU, six of them with a stop, which is 47 minutes of the eight cores before
+any other bench. The THD at ss_cold stops twice at the same instants in
+every run of its deck (2.66 us and 15.28 us), so its three attempts run one
+after the other and end the CI run. The 45 minutes of plan section 8.1
+therefore rest on a cheaper transient, and stay open with it.
