@@ -849,9 +849,9 @@ from the CI rehearsal of commit 5fe3a66.
        4064 s with ``make speed`` beside its last 17 minutes. The shifted
        case then ran as a bench of its own, which sign-off starts after
        every bench of a locked row; it now runs in the trim bench at tt. The
-       CI rehearsal of b82036b printed the same figures and stops and took
-       3088 s (22,585 s of CPU in its whole-filter transients) against 45
-       minutes. Open rows speed:cpu_ratio, speed:stops and
+       CI rehearsals of b82036b and bf605c7 printed the same figures and
+       stops and took 3088 s and 3352 s (22,585 s and 24,629 s of CPU in
+       their whole-filter transients) against 45 minutes. Open rows speed:cpu_ratio, speed:stops and
        speed:ci_wall_time.
    * - W5
      - The 0.6 CPU gate compared only the tt response run.

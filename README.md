@@ -120,7 +120,8 @@ shifted trim case runs inside the trim bench at tt so that it starts with
 the first benches, printed the same 77 spec items to the digit, the same
 verdicts and the same six stops, and took 3088 s on an otherwise idle
 machine (22,585 s of CPU in its whole-filter transients), against the 45
-minutes that plan section 8.1 sets. `make speed` on commit 91bb3d6 ran the tt
+minutes that plan section 8.1 sets. A third, on commit bf605c7, printed the
+same again and took 3352 s (24,629 s of CPU). `make speed` on commit 91bb3d6 ran the tt
 response, the THD at tt, ss_hot and ss_cold and the trim reading of 728a0a9
 and 91bb3d6 side by side in one batch: 5228 against 5478 s of CPU, a ratio
 of 1.048 against the 0.6 that plan section 8.1 aims at (response and THD

@@ -152,7 +152,8 @@ precision.
 ## CI wall time
 
 The CI rehearsal of commit b82036b on a fresh clone took 3088 s on an
-otherwise idle machine. Its 27 whole-filter transients (7 response, 7 THD,
+otherwise idle machine, and that of bf605c7, the same circuits and
+benches, 3352 s with 24,629 s of CPU in its whole-filter transients. Its 27 whole-filter transients (7 response, 7 THD,
 10 trim readings and holds, 3 of the shifted trim case) took 22,585 s of
 CPU, six of them with a stop, which is 47 minutes of the eight cores before
 any other bench. The THD at ss_cold stops twice at the same instants in
