@@ -926,8 +926,9 @@ The figures below were printed by ``signoff run signoff/int1.toml`` in the CI re
 A row that is not met stands in ``signoff/pending`` and is still run and
 printed. In the run of section 6.1 every row of the narrow setting was met;
 the eight rows of the wide setting stand open until that setting is built.
-The list also holds two rows of the project's own, on the cost of a
-whole-filter transient and its stops (section 14). The stretch row
+The list also holds rows of the project's own: three on the cost of a
+whole-filter transient, its stops and the CI wall time (section 14), and
+the parts not built yet, the wide setting and the drawn INT2 to INT5. The stretch row
 dr_stretch is printed unmet (section 14) and gates nothing.
 
 The rows below stand in ``signoff/pending`` with the reasons given there.
@@ -1177,11 +1178,11 @@ INT1 with its OTA, CMFB, switches, trim array and capacitors is drawn by
 one common-centroid array for both halves with a ring of dummies, and the
 input pair is interdigitated. The drawn block is about 493 um by 432 um.
 Besides the kit's DRC deck, ``layout/rules.py`` measures two rules on the
-GDS. In the same CI rehearsal the farthest N+ area outside a well lay
+GDS. In the CI rehearsal of commit 5fe3a66 the farthest N+ area outside a well lay
 14.3 um from a substrate tie (LU.b, at most 20 um), and no wide-metal
 spacing rule was broken (least margin 0.16 um, on Metal5). The extraction
 that the testbenches simulate has 235 transistors after the fingers of each
-are merged, from 346 in Magic's netlist, and 1332 wiring capacitors.
+are merged, from 346 in Magic's netlist, and 1331 wiring capacitors.
 
 .. figure:: img/int1_layout.png
    :width: 100%
@@ -1248,7 +1249,7 @@ listed below.
      - +0.043 dB
      - +0.043 dB
    * - tt, 20 seeds
-     - 200.15 to 200.21 kHz
+     - 200.145 to 200.214 kHz
      - 0.0008 to 0.0057% (3 samples)
      - 15
      - -0.016 to -0.001 dB
@@ -1353,9 +1354,11 @@ The limitations below are known.
   control. The cause is the simulator's: a Newton solve that fails once is
   not recovered, because the kit's OSDI devices start the next, shorter step
   from the failed iterate. Each bench prints its stops.
-- A whole-filter transient takes 520 to 840 s of CPU when it does not stop,
-  as much as at commit 728a0a9; five attempts at a cheaper one failed
-  (``doc/failures``).
+- A whole-filter transient took 520 to 840 s of CPU when it did not stop in
+  the run of section 6.1, and ``make speed`` on commit 91bb3d6 measured 1.048
+  of commit 728a0a9's CPU side by side; five attempts at a cheaper one failed
+  (``doc/failures``). CI therefore took 3088 s and 3352 s in the rehearsals
+  of commits b82036b and bf605c7, against an aim of 45 minutes.
 - The model is linear apart from its swing limit, and the register's reset
   test runs on its RTL only, not on the routed netlist.
 - The second bandwidth setting of the specification is not designed.

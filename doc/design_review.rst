@@ -784,19 +784,18 @@ from the CI rehearsal of commit 5fe3a66.
        go through one inverter more.
      - The clkgen bench loads each of the eight lines with its own gate area
        and wire and reads the gap over true, complement and early lines.
-     - Row clock_gap over all eight lines, 16 gaps a corner. By hand at tt:
-       3.963 ns. In the CI
-       rehearsal: 3.33 ns (ff_hot) to 5.95 ns.
+     - Row clock_gap over all eight lines, 16 gaps a corner. In the CI
+       rehearsal: 3.963 ns at tt, 3.33 ns (ff_hot) to 5.95 ns over the
+       corners.
    * - T8
      - The start-up rows judged the reference current alone; a vcm latched
        at a rail after the 1 ms ramp passed.
      - Band rows on vcm - VDD/2 and on vcmi after both ramps, and the phase
        margin of the VCM loop.
      - Rows vcm_start_1us, vcm_start_1ms, vcmi_start_1us, vcmi_start_1ms and
-       vcm_loop_pm at every corner. By hand at tt: -0.29 mV, 1.178 V,
-       83.9 deg. In the CI
-       rehearsal: vcm -0.64 to +0.31 mV, vcmi 1.178 to 1.276 V, VCM loop
-       83.6 to 84.1 deg.
+       vcm_loop_pm at every corner. In the CI rehearsal: at tt -0.29 mV,
+       1.178 V and 83.9 deg; over the corners vcm -0.64 to +0.31 mV, vcmi
+       1.178 to 1.276 V, VCM loop 83.6 to 84.1 deg.
    * - T9
      - The stability decks tied ideal sampling capacitors to the summing
        node, without the switches' R_on and the wire estimates.

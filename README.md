@@ -129,7 +129,9 @@ of 1.048 against the 0.6 that plan section 8.1 aims at (response and THD
 free poles), with every figure within its precision. The cause of the stops
 and five attempts at a cheaper transient are in
 doc/failures/transient-cost.md; the ratio, the stops and the CI wall time
-stay open in `signoff/pending`.
+stay open in `signoff/pending`, beside the eight rows of the wide setting
+and the parts not built yet (the wide setting, and the drawn INT2 to INT5,
+whose limits are locked).
 
 ## 3 Use
 

@@ -32,8 +32,10 @@ on the edge:
 
 The edge at 16.65 us crossed 13.6 ps later than its neighbours and the
 solver placed its points differently around it, so that sample took a
-different share of the feedthrough: 12 uV against the others. At tt the
-same reading took about 0.2 uV, since p1e falls faster at 3.3 V.
+different share of the feedthrough: 12 uV against the others. In a 6 us
+scratch run of the tt response deck of the same commit (output and p1e
+saved at every timepoint), a sample read 0.5 ns ahead took 0.2 to 0.3 uV
+from the edge, since p1e falls faster at 3.3 V.
 
 ## Fix
 

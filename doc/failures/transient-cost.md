@@ -109,12 +109,12 @@ record keeps its length.
 Two more levers of plan section 8.1 were weighed on figures, without a
 run of their own:
 
-- Static blocks. Of the 833 PSP transistors of the deck (read from
-  ngspice's expanded listing of the tt response deck), the bias block holds
-  68 and the five level shifters of the code 30, 12% of the devices, and
-  device evaluation takes 84% of the time, so leaving both out would save
-  at most about 10%. The bias block's outputs carry the kickback of every
-  switched capacitor onto vcm and vcmi, which rows vcm_ripple and
+- Static blocks. Of the 833 PSP transistors of the deck (read from ngspice's
+  expanded listing of commit b08a250's tt response deck), the bias block
+  holds 68 and the five level shifters of the code 30, 12% of the devices,
+  and device evaluation takes 84% of the time, so leaving both out would
+  save at most about 10%. The bias block's outputs carry the kickback of
+  every switched capacitor onto vcm and vcmi, which rows vcm_ripple and
   start_cm_in judge, so it stays a circuit in every whole-filter run.
 - Record length. The response record was read again from the ss_cold run of
   commit b08a250 (read 1.5 ns ahead of p1e) with fewer samples from 5.5 us:
@@ -127,8 +127,9 @@ run of their own:
   built up") and the trim record by the free poles (failure note "Trim
   reading with free poles, and a pick that fell short").
 
-Attempts 4 and 5 were run on scratch copies of the deck at tt, made by hand
-from the deck that `signoff sim` writes, on one thread each. The CPU ratio
+Attempts 4 and 5 were run on copies of commit b08a250's tt response deck,
+cut to 6 us and edited in a scratch folder from the deck that `signoff sim`
+writes, on one thread each. The CPU ratio
 of a whole-filter transient therefore stays near 1.0 against 728a0a9,
 recorded with these five attempts. The wall time of the trim
 bench falls, since its pick run and its hold run at code 15 now run side by
